@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/weaktherm.toml
 CORNER ?= tt
 
-.PHONY: all cosim gmid powerup sim test signoff pending check clean
+.PHONY: all cosim layout rules layout-plot gmid powerup sim crossings test signoff pending check clean
 
-all: cosim
+all: cosim layout
 
 # LOGIC FOR D_COSIM
 cosim: build/weaktherm_cal_cosim.so
@@ -17,6 +18,18 @@ build/weaktherm_cal_cosim.so: rtl/weaktherm_cal.sv rtl/weaktherm_cal_cosim.v
 	test -f build/cosim/weaktherm_cal_cosim.so || (tail -20 build/cosim/vlnggen.log; exit 1)
 	cp build/cosim/weaktherm_cal_cosim.so $@
 
+# CORE LAYOUT
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py spice/core.spice
+	$(PYTHON_EXE) layout/core.py
+
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/gds/core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # SIZING TABLES
 gmid:
 	$(PYTHON) model/gmid.py
@@ -28,11 +41,31 @@ powerup: cosim
 sim: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# TESTS AND SIGN-OFF
-test: cosim
-	$(PYTHON) -m pytest -q tests
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+# Each block's shortest bench at each crossing of tb/crossings.toml, at that crossing's own temperature. The corners
+# run side by side, one core each. Logs are kept in build/crossings, and doc/crossings.md records their results.
+CROSS_BENCHES := startup ready pair ota dac latch loop_startup comparator
+CROSS_POINTS := slow:-20 fast_low:105 slow_hot_high:105 slow_bcs:-20 fast_wcs:105
 
-signoff: cosim
+crossings: cosim layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for point in $(CROSS_POINTS); do \
+		corner=$${point%%:*}; temp=$${point##*:}; \
+		( for bench in $(CROSS_BENCHES); do \
+			signoff sim tb/crossings.toml $$bench --corner $$corner --at temp=$$temp --samples 0 -j 1 \
+				--out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 \
+				|| echo "signoff sim exited with status $$?" >> build/crossings/$$bench-$$corner.log; \
+		done ) & \
+	done; wait
+	grep -H -v "^Not a sign-off" build/crossings/*.log
+
+# TESTS AND SIGN-OFF
+test: cosim layout
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -q tests
+
+signoff: cosim layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 pending:
