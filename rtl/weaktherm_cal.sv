@@ -81,7 +81,6 @@ module weaktherm_cal #(
               cal      <= 1'b0;
               cal_n    <= 1'b1;
               div_en   <= 1'b0;
-              hold_set <= 1'b1;
             end else begin
               trim[bit_index]        <= ~cmp & trim[bit_index];
               trim[bit_index - 3'd1] <= 1'b1;
@@ -92,7 +91,6 @@ module weaktherm_cal #(
         end
 
         SETTLE: begin
-          hold_set     <= 1'b0;
           settle_count <= settle_count + 4'd1;
           if (settle_count == 4'(SETTLE_CYCLES - 1)) begin
             state <= READY;
@@ -108,8 +106,8 @@ module weaktherm_cal #(
   end
 
   // HALF-CYCLE CONTROLS
-  // OTA_RST is high from the rising edge that sets a trial code to the falling edge after it, and again for the
-  // half cycle of the hand-over, because the last decision leaves the OTA output near a rail.
+  // OTA_RST is high from the rising edge that sets a trial code to the falling edge after it. It stays low at the
+  // hand-over, because once CAL is low the OTA's reset path ties its output, and with it the mirror gates, to VSS.
   // STROBE is high from the falling edge one cycle later to the rising edge that reads CMP, so the latch's reset
   // kick lands while OTA_RST holds the output.
   logic hold_clear;

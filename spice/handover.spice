@@ -8,4 +8,7 @@ xno VG CALB VOTA VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * BIAS TO MIRROR GATES
 xpb VG CALB VBP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ settling only, the VBP diode dominates
 xnb VG CAL VBP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WIRE LOADS
+xwvg VG VSS cparasitic c=6f     ; 60 um from the core's VG pin to the OTA output
 .ends

@@ -2,8 +2,10 @@
 
 * INPUT CAPACITORS
 * Equal 100 fF on both inputs swamp the unequal source capacitances, so the tail's kick-back stays nearly common mode.
-xcip INP VSS cap_cmim w=8.2u l=8.2u
-xcin INN VSS cap_cmim w=8.2u l=8.2u
+* They return to VDD because INP stays on the OTA output after calibration, where a capacitor to VSS would pull the
+* mirror gates away from VDD at 1 MHz.
+xcip INP VDD cap_cmim w=8.2u l=8.2u
+xcin INN VDD cap_cmim w=8.2u l=8.2u
 
 * TAIL AND INPUT PAIR
 * Input pair at 1 um2 a device, sigma(offset) near 5.5 mV, small Cgs for a small kick-back.

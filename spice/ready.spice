@@ -34,9 +34,10 @@ xns5 D R VSS VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xns6 D R VSS VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BIAS PRESENT
-* The degenerated sink settles where the beta multiplier in bias does, at half the current, so Z rises once IB passes half its final value.
-xzp Z IB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 62 nA at the IB density
-xzn Z R zs VSS sg13_lv_nmos w=20u l=8u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ twenty diode units, four times the ratio of xzp
+* The degenerated sink copies the beta multiplier in bias. With IB at its final value the source has twice the current
+* that the sink can take at slow and -20 C (2.9 times at fast and 105 C), so Z rises once IB passes about half its final value.
+xzp Z IB VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 125 nA at the IB density. Half of it left no margin at slow and -20 C
+xzn Z R zs VSS sg13_lv_nmos w=20u l=8u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ twenty diode units
 xzr zs VSS VSS rhigh w=0.5u l=500u b=0 $ 1.5 MOhm, about twice the per-unit resistance of the bias loop
 xzl Z VSS VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off-state leakage only, holds Z low with no bias
 xzi1s is2 IB VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as xi1s

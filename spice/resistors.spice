@@ -20,4 +20,9 @@ xr10 r9 VSS VSS rppd w=2u l=207.9u b=0
 * About 1 pF keeps 10R (C + 2 pF) near 0.93 us at slow, so OUT settles to 90 uV in 8 us of track time.
 xcout OUT VSS cap_cmim w=25.8u l=25.8u
 
+* WIRE LOADS
+* Estimates for the wires from the drawn core, whose own wiring is in its extraction.
+xwnb NB VSS cparasitic c=5f     ; 50 um from the core's NB pin
+xwout OUT VSS cparasitic c=8f   ; 80 um from the core's OUT pin to the string and the output pin
+
 .ends resistors

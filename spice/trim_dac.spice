@@ -1,17 +1,19 @@
 .subckt trim_dac VDD VSS IREF D0 D1 D2 D3 D4 D5 CAL RDY TP TN
 
 * REFERENCE
-xpd IREF IREF VDD VDD sg13_lv_pmos w=10u l=10u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u $ 0.5 uA diode, twenty copies of xpm, 0.5 uA/sq, gm/ID 15
-xpm NY IREF VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 25 nA, moderate inversion so that 5 um2 gives 1.5% current sigma
+xpd IREF IREF VDD VDD sg13_lv_pmos w=21.5u l=10u ng=43 as=4.18p ad=4.18p ps=39.5u pd=39.5u $ 0.5 uA diode at 0.23 uA/sq; 43 fingers here, two in xpm and 47 in xpu centre the step
+xpm NY IREF VDD VDD sg13_lv_pmos w=1u l=10u ng=2 as=0.34p ad=0.19p ps=2.68u pd=1.76u $ 23 nA at the density of xpd, 10 um2 for about 1.2% current sigma
 xnc1 NY NY NX VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode diode, weak inversion
-xnd1 NX NX VSS VSS sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.75 uA/sq, gm/ID 20, 30 um2 for 1.4% sigma
+xnd1 NX NX VSS VSS sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.7 uA/sq, gm/ID 20, 30 um2 for 1.4% sigma
 * The NMOS output conductance is about 20% per volt even at this length, so both sides are cascoded to hold equal drain voltages.
-xnd2 NZ NX VSS VSS sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice xnd1, 50 nA into the unit diode
-xnc2 PU NY NZ VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode at the density of xnc1
-xpu PU PU VDD VDD sg13_lv_pmos w=25u l=17u ng=50 as=4.7p ad=4.5p ps=45.2u pd=44.6u $ 50 unit fingers at 1 nA: PU carries 114 unit gates, and 50 nA brings its estimated time constant from 2.4 us to 1.5 us
+* Every finger in the chain has the width of its reference finger. A single 2 um finger against the 1 um diode sits at
+* another threshold, which in weak inversion made the 1:2 ratio 2.0 to 2.4 over corners and temperatures.
+xnd2 NZ NX VSS VSS sg13_lv_nmos w=2u l=30u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ two fingers of xnd1's width, 47 nA into the unit diode
+xnc2 PU NY NZ VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ cascode, two fingers of xnc1's width
+xpu PU PU VDD VDD sg13_lv_pmos w=23.5u l=17u ng=47 as=4.43p ad=4.23p ps=42.5u pd=41.9u $ 47 unit fingers at 1 nA: PU carries 111 unit gates, and 47 nA brings its estimated time constant from 2.4 us to 1.6 us
 
 * PRE-CHARGE
-* PU starts at VDD, and 50 nA alone would take about 10 us to pull 114 unit gates down to it, so while RDY is low a
+* PU starts at VDD, and 47 nA alone would take about 10 us to pull 111 unit gates down to it, so while RDY is low a
 * short copy of the NMOS diode pulls PU below its level, and the unit diode's own exponential current brings it back
 * once RDY rises. The logic waits four cycles after RDY.
 xpb NP NX VSS VSS sg13_lv_nmos w=6u l=1u ng=3 as=1.2p ad=1.02p ps=5.36u pd=4.68u $ three times a 2 um copy that sank only about 0.1 uA at slow, -20 C; short, so NX keeps its small load

@@ -10,6 +10,7 @@ xresistors NB N8 OUT VSS resistors
 xota VDD VSS NA NB VOTA CAL CALB RST IBN1 TP TN ota
 xtrim VDD VSS IBN2 D0 D1 D2 D3 D4 D5 CAL RDY TP TN trim_dac
 xhandover VDD VSS VBP VOTA_HANDOVER VG CAL CALB handover
+xstart VDD VSS VG NA IBN3 loop_start
 
 * COMPARATOR
 xdivider VDD VSS DIV_EN VMID divider

@@ -32,8 +32,12 @@ rd4 D4S D4 1k
 rd5 D5S D5 1k
 
 * BIAS MIRROR
-* A PTAT bench current stands in for the beta multiplier.
-bref 0 NREF i=0.5u*(temper+273.15)/300.15
+* A PTAT voltage over the bias block's rhigh resistor stands in for the beta multiplier, so the bias current follows
+* the resistor corner and temperature as it does on the chip.
+bptat NP 0 v=47.4m*(temper+273.15)/300.15
+vptat NP NPR 0
+xrptat NPR 0 0 rhigh w=1u l=64u b=0
+bref 0 NREF i=i(vptat)
 rref NREF 0 100meg
 xnr1 NRC NRC 0 0 sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnc1 NREF NREF NRC 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -57,11 +61,24 @@ xcl VOUT 0 cparasitic c=10f
 * NB follows NA - (VOUT - VDD/2), so VOUT settles within a few mV of the latch threshold and
 * the error left in NA - NB is that difference over the open-loop gain, well under 0.1 uV.
 bmid MID 0 v={vdd}/2
+
+* OPERATING POINT
+* Starting levels for the OTA's inner nodes. Without them the first point at slow and 27 C did not converge.
+.nodeset v(xota.N1)={vdd-0.45} v(xota.ND)={vdd-0.45} v(xota.G2)={vdd-0.45} v(xota.TAIL)=0.6 v(TP)=0.12 v(TN)=0.12
+.nodeset v(xota.VCASN)=0.35 v(xota.VX)=0.12 v(xota.VBO)=0.33 v(xota.VBF)=0.33 v(xota.VCO)=0.65 v(VOUT)={vdd/2} v(xota.VO2)={vdd/2}
 efb NBS NA MID VOUT 1
 rnb NBS NB 10k
 
 .control
 set noaskquit
+
+* SOLVER SETTINGS
+* The offset is read from nodes near 0.2 V and 0.6 V, where the project's reltol of 3e-4 allows about 100 uV, so the
+* codes are solved at 1e-6. Even then a direct Newton solve from the last code's solution sometimes stopped with the
+* unit gate line 33 uV off and a 3 uV error on the step, and a failed one fell back to the transient operating
+* point, which ends before that line has settled. Every code is therefore solved by gmin stepping (noopiter), with
+* enough iterations a step (itl1) that the stepping does not give up either.
+option reltol=1e-6 noopiter itl1=400
 op
 set vsup = $&vdd
 destroy
@@ -108,6 +125,8 @@ let range_mv = low_mv
 if high_mv lt low_mv
   let range_mv = high_mv
 end
+let step_31_32_uv = 1e6*(offset[32] - offset[31])
+echo "step_31_32_uv = $&step_31_32_uv"
 let offset_mid_uv = 1e6*(offset[31] + offset[32])/2
 echo "step_min_uv = $&step_min_uv"
 echo "step_max_uv = $&step_max_uv"

@@ -27,8 +27,13 @@ vhigh HIGHS 0 {vdd}
 rhigh HIGHS HIGH 1k
 
 * BIAS MIRROR
-* A PTAT bench current stands in for the beta multiplier.
-bref 0 NREF i=0.5u*(temper+273.15)/300.15
+* A PTAT voltage over the bias block's rhigh resistor stands in for the beta multiplier, so the bias current follows
+* the resistor corner and temperature as it does on the chip.
+bptat NP 0 v=47.4m*(temper+273.15)/300.15
+vptat NP NPR 0
+xrptat NPR 0 0 rhigh w=1u l=64u b=0
+bref 0 NREF i=i(vptat)
+but UT 0 v=8.617e-5*(temper+273.15)
 rref NREF 0 100meg
 xnr1 NRC NRC 0 0 sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnc1 NREF NREF NRC 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -79,6 +84,19 @@ let offset_uv = 1e6*(v(NB) - v(NA))
 echo "idd_ua = $&idd_ua"
 echo "vg_v = $&vg_v"
 echo "offset_uv = $&offset_uv"
+
+* HEADROOM
+* The pair needs about 0.15 V of VSD and the fold sinks about 4 UT of VDS. Both are tightest at fast and 105 C.
+let pair_vsd_v = min(v(xota.TAIL) - v(TP), v(xota.TAIL) - v(TN))
+let sink_vds_v = min(v(TP), v(TN))
+let sink_vds_ut = sink_vds_v / v(UT)
+let cascode_vds_v = min(v(xota.ND) - v(TP), v(xota.N1) - v(TN))
+let tail_vsd_v = v(VDD) - v(xota.TAIL)
+echo "pair_vsd_v = $&pair_vsd_v"
+echo "sink_vds_v = $&sink_vds_v"
+echo "sink_vds_ut = $&sink_vds_ut"
+echo "cascode_vds_v = $&cascode_vds_v"
+echo "tail_vsd_v = $&tail_vsd_v"
 ac dec 20 1 1e9
 let gain = db(v(VOTA))
 let phase = 180/pi*cph(v(VOTA))

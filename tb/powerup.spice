@@ -7,7 +7,7 @@ weaktherm power-up, calibration and sampled output
 
 .control
 save v(OUT) v(DONE) v(xdut.xanalog.NA) v(xdut.xanalog.NB) i(vsupply) v(temperature)
-tran 20n 56u
+tran 50n 56u
 meas tran t_done when v(DONE)=0.6 rise=1
 meas tran vout_v find v(OUT) at=54.9u
 let residual_trace = v(xdut.xanalog.NB) - v(xdut.xanalog.NA)

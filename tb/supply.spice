@@ -9,7 +9,7 @@ weaktherm output shift across the supply range
 
 .control
 save v(OUT) v(DONE) v(VDD) v(temperature)
-tran 20n 85u
+tran 50n 85u
 meas tran t_done when v(DONE)=0.6 rise=1
 meas tran vout_nominal find v(OUT) at=39.9u
 meas tran vout_high find v(OUT) at=54.9u

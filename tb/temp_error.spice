@@ -9,7 +9,7 @@ weaktherm temperature error after calibration and one-point correction
 * Each power-up calibrates afresh at its own temperature, as the firmware's one-point correction assumes.
 .control
 save v(OUT) v(DONE) v(temperature)
-tran 20n 56u
+tran 50n 56u
 meas tran t_done_hot when v(DONE)=0.6 rise=1
 meas tran vout_t find v(OUT) at=54.9u
 meas tran temp_c find v(temperature) at=50u
@@ -21,7 +21,7 @@ end
 set vout_hot = "$&vout_t"
 set temp_hot = "$&temp_c"
 option temp=27
-tran 20n 56u
+tran 50n 56u
 meas tran t_done_room when v(DONE)=0.6 rise=1
 meas tran vout_27 find v(OUT) at=54.9u
 meas tran done_room_v find v(DONE) at=54.9u

@@ -16,5 +16,5 @@ def test_positive_feedback_fails(run_bench):
 
 
 def test_open_loop_fails(run_bench):
-    code, figures, log = run_bench("stability.spice", "toy_loop.spice", [("eamp first VSS VSS VOTA_LOAD", "eamp first VSS VSS VSS")])
+    code, figures, log = run_bench("stability.spice", "toy_loop.spice", [("eamp first VSS level VOTA_LOAD", "eamp first VSS level level")])
     assert "phase_margin_deg" not in figures

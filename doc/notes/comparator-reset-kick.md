@@ -12,4 +12,18 @@ The latch's own reset also kicked VMID by about 2 mV at the moment of release, b
 
 ## Fix
 
-STROBE now rises one cycle after the trial code and falls on the rising edge that reads CMP, so the latch resets while OTA_RST holds the output. The output-stage imbalance is not fixed in the first cut. Attempts to fix it are recorded in the note on OTA pair headroom, and the residual offset stays open in the pending list.
+STROBE now rises one cycle after the trial code and falls on the rising edge that reads CMP, so the latch resets while OTA_RST holds the output.
+
+The output-stage imbalance is fixed by balancing the stage with its own feedback. In CAL a small device xp2c drives VOUT alone, and while OTA_RST is high its sink is diode-connected and then holds its gate on a capacitor (note on OTA pair headroom). The reset divider on VOUT is gone.
+
+## Results
+
+Smallest overdrive decided in both signs, `comparator` bench, no mismatch:
+
+| Corner | -20 C | 105 C |
+|---|---|---|
+| tt | 20 uV | 20 uV |
+| fast | 20 uV | 20 uV |
+| slow | not measured | 20 uV |
+
+An earlier state of the OTA (before the tail cascode, the larger Miller capacitor and the 8 uA output stage) resolved 10 uV at tt and 27 C and 20 uV at fast and 105 C. The slow, 105 C figure comes from a run with a plain operating point before every transient, which the bench no longer has. At slow and -20 C the whole-circuit operating point of several trials needs the transient fallback and then fails with a time step too small, so that point is not measured. The same trials converge in a deck of their own, so the failure depends on the state that the previous trial leaves; its cause was not found in the time available (a fresh circuit before every trial did not help).

@@ -41,7 +41,7 @@ All figures are one-point errors at −20 and 105 C from a scratch copy of the p
 
 1. Twins of the unit's own size. The 80/1 um first-cut unit gave +0.18/+1.15 C (tt), −0.06/+1.27 C (ss) and +0.33/+0.77 C (ff). A sweep of L from 0.5 to 1.2 um, three areas and twins of 0.5 to 2 times the unit's W/L at 1 to 3 times its length found ±0.64 C at best (28.6/0.7 um, ff at −20 C high and ss at 105 C high). The cold-end corner spread needs a lower IC and a longer L, while the hot end at ss grows with gate area, and a twin of the unit's length moves ss only a seventh as much as ff.
 2. Minimum-length twins. A twin at L = 0.13 um moves the hot end at ff about thirty times as much as at ss. With the 80/1 um unit (ng = 10) and a 9.52/0.13 um twin the worst point was ±0.30 C (tt at 105 C −0.30, ss at 105 C +0.25, ff +0.25). Twins at 0.15 and 0.16 um raised ss at 105 C again.
-3. Unit finger width and area with the minimum-length twin. A search over L = 0.9 to 1.2 um, W/L = 50 to 100 and fingers of 2.5 to 8 um, each with its twin width tuned, gave ±0.27 C at best for 65/1 um with 2.5 um fingers and for 110/1.1 um. Unit fingers of 20 to 80 um raised V1 at 105 C by 0.02 to 0.15 V in the model, so we keep them narrow. The 65/1 um unit was chosen for its smaller area.
+3. Unit finger width and area with the minimum-length twin. A search over L = 0.9 to 1.2 um, W/L = 50 to 100 and fingers of 2.5 to 8 um, each with its twin width tuned, gave ±0.27 C at best for 65/1 um with 2.5 um fingers and for 110/1.1 um. Unit fingers of 20 to 80 um raised V1 at 105 C by 0.02 to 0.15 V in the model, so they are kept narrow. The 65/1 um unit was chosen for its smaller area.
 
 A core current that rises 1000 ppm/K faster with temperature (a loop resistor with a temperature coefficient 1000 ppm/K lower) moved the hot end of an 80/0.5 um unit up by 0.63 to 0.98 C and its cold end down by 0.22 to 0.28 C at all three corners alike. It tilts the error but does not reduce the corner spread, so it was not pursued.
 

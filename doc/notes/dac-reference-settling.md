@@ -10,7 +10,7 @@ The gate line PU of the 64 unit cells started at VDD with the supply and was pul
 
 ## Fix
 
-- The unit diode has 50 fingers and 50 nA, which brings the small-signal time constant of PU from 2.4 us to about 1.5 us.
+- The unit diode had 50 fingers and 50 nA, which brought the small-signal time constant of PU from 2.4 us to about 1.5 us. The step was later centred with 47 fingers and about 47 nA (see Trim step span), which gives about 1.6 us.
 - While RDY is low, a sink of about 1.5 uA pulls PU down through a switch. PU then sits below its final level and recovers in a few microseconds once RDY rises.
 - The logic waits four cycles after the synchronised RDY before the first trial code.
 
