@@ -6,7 +6,9 @@ The first review (DR1 to DR8) was done by reading and hand calculation. The seco
 of the plan (the ``ready`` headroom replica, the OTA output port and the per-bit search timing) and ran small ngspice
 decks of single devices and switches. A further case read from the plan arrived with the first cut and is listed as
 R5. The changes made while the first cut was built were reviewed in the same way, by reading and hand calculation
-only (F1 to F6 and G1 onwards). Severity high means a row fails or the circuit does not work as planned.
+only (F1 to F6 and G1 onwards). The first cut was then run whole and reviewed with its repairs (RV1 to RV7 and
+DR9 to DR13), and the repairs as built were reviewed once more (RB1 to RB9). Severity high means a row fails or the
+circuit does not work as planned.
 
 First review
 ------------
@@ -199,3 +201,186 @@ the four-cycle wait, the ``ready`` replica with its hysteresis, and the OTA rese
        supply current row has ample margin (13.6 uA against 25 uA).
      - ``powerup`` row ``supply_current``.
 
+
+Review of the first cut and its repairs
+---------------------------------------
+
+The first cut was run whole at every corner and read as a design review. Seven repairs (RV1 to RV7) went into the
+plan, and a second reader checked them against the specification and the first-cut netlists and found five more
+faults (DR9 to DR13). The last column names the bench and the figure that now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run that covers it
+   * - RV1
+     - high
+     - Pair one-point error at the fast corner, 105 C. NA sits at 0.16 V, so the D8 units work at about 3 UT and
+       their reverse channel current makes the pair difference 2% low, -8.8 C after correction.
+     - A reverse-current twin beside every unit (one on NA, eight on N8), each in an n-well of its own. The unit is
+       65/1 um and the twin 8.36/0.13 um, sized together in the ``pair`` bench (core sizing note).
+     - ``pair`` row ``pair_one_point`` at every corner and at -20, 27, 60, 85 and 105 C, and ``temp_error`` row
+       ``temperature_error`` on the extracted core.
+   * - RV2
+     - high
+     - Residual offset at the fast corner, 105 C, down to -3.2 mV, because the OTA pair had 36 mV of VSD. The
+       comparator at fast failed at 150 uV because the reset left the output stage 2 uA out of balance.
+     - Fold level at about 5 UT from a PTAT current through rhigh, 8/16 um sinks, a tail cascode, and an output
+       stage split in CAL with an auto-zeroed comparator sink. A level tied to the tail was not used, because it
+       leaves no room for the cascodes at slow and -20 C (note on OTA pair headroom).
+     - ``ota`` rows ``ota_pair_headroom`` and ``ota_sink_headroom``, ``comparator`` row ``comparator_overdrive`` at
+       every corner and at -20 and 105 C, and ``powerup`` row ``residual_offset`` over 20 samples a corner.
+   * - RV3
+     - high
+     - Loop start-up from its zero-current state at tt and slow, and the AC benches' operating points, which fell
+       into that state.
+     - ``loop_start``: a 0.5/5 um sense device on VG against a 4 nA reference, and a 16 nA kick into NA while
+       the loop current is low. A pull-down on VG does nothing, because the Miller stage cancels it (loop start-up
+       note).
+     - ``loop_startup`` rows ``loop_startup``, ``loop_startup_temperature`` and ``loop_start_leakage``, and the
+       planted fault of the start-up switch. ``stability`` and ``psrr`` break the loop at DC only and stop where
+       gmin stepping finds no operating point, which leaves four points unmeasured (note on the run-state
+       operating point).
+   * - RV4
+     - high
+     - Supply rejection at 1 MHz, 22.9 dB at tt, with 1.8% of the ripple left on VG.
+     - The sources of ripple current into VOTA and N1 were found from the AC solution. Latch input capacitors
+       to VDD, an 8 uA output stage with a filtered cascoded sink, a tail cascode, a larger Miller capacitor, no
+       capacitance on VG (note on supply rejection).
+     - ``psrr`` rows ``psrr_1mhz`` and ``psrr_10mhz``. Still missed, about 30 dB (``signoff/pending``).
+   * - RV5
+     - high
+     - Slow mismatch sample 16: RDY fell during the search at a steady 1.08 V and DONE never rose.
+     - The bias-present comparator was balanced within 4% at slow and -20 C. Its source was doubled, so it trips
+       near half the final bias current (note on the slow sample). OTA_RST did not stay high in the present
+       circuit.
+     - ``powerup`` row ``slow_sample16_calibrates`` over samples 1 to 16 at slow.
+   * - RV6
+     - medium
+     - Trim step span 109.3 to 184.5 uV over corners and temperatures, 1.69 against the 1.71 that the two rows
+       allow, with the largest step over its limit at slow and 105 C.
+     - The NMOS 1:2 mirror of the DAC reference had unequal finger widths, which spread the step by up to 21%
+       over corners. Equal fingers and a new unit count centre the step between the largest step and the range.
+       The span stays at 1.66, because the pair's gm/ID falls faster than 1/T (note on the trim step span).
+     - ``dac`` rows ``trim_step_min``, ``trim_step_max`` and ``trim_range`` at nine points, and
+       ``trim_carry_step`` over 20 samples at tt and fast.
+   * - RV7
+     - medium
+     - The trim found at a cool power-up and kept while the die heats to 105 C reads -1.03 to +2.08 C away from a
+       fresh power-up on eight typical seeds, because the step follows kT/q and the pair's mismatch does not.
+     - Beyond the rows. The error model is to print this error over its samples, and the datasheet is to state it.
+     - Not covered yet: the model and the datasheet are not built (``signoff/pending``).
+   * - DR9
+     - high
+     - 1 pF from VG to VDD cut the phase margin at fast, 27 C from 46 to 41 degrees and made the rejection worse,
+       and a full mirror leg as a start-up sense cost 4.5 degrees.
+     - No capacitance on VG. The start-up sense is 1/40 of a leg.
+     - ``stability`` at fast, 27 C after each OTA change.
+   * - DR10
+     - high
+     - The fold sinks at fast, 105 C need about 0.18 V while the pair needs the fold at or below 0.20 V.
+     - Sinks four times wider at 0.125 uA each, fold level at about 5 UT.
+     - ``ota`` rows for the pair's VSD and the sinks' VDS at every corner.
+   * - DR11
+     - high
+     - Slow sample 16 pointed to the bias collapsing rather than to the headroom replica.
+     - Confirmed by probing: Z fell first, with the bias steady (see RV5).
+     - ``slow_sample16_calibrates``.
+   * - DR12
+     - medium
+     - The OUT capacitor cannot buy rejection within the settling before DONE (about 4 dB for 1 pF).
+     - C_OUT stays at 1 pF and is budgeted for settling. Rejection is taken in the OTA.
+     - ``powerup_cases`` row ``handover_settled_at_done``, after the output sink's filter is bypassed during
+       CAL and the run device is parked on its own drain (note on power-up settling and dips).
+   * - DR13
+     - medium
+     - The trim step span leaves 0.77% of margin a side at best.
+     - Centred between the largest step and the range, which binds before the smallest step does. The margin
+       left is 0.4% on the largest step at fast and 105 C and 0.7% on the range at slow and -20 C.
+     - ``dac`` at nine points (see RV6).
+
+Review of the repairs as built
+------------------------------
+
+The repairs departed from the plan in a few places: the twins are minimum-length devices of about an eighth of the
+unit's area, the OTA fold level is set by a PTAT current through rhigh rather than from the tail, the OTA output
+stage is split during CAL, the loop start-up kicks NA, the bias-present source in ``ready`` is doubled, and the core
+is drawn and extracted. A reader who had no part in them got the specification, the plan and a list of these
+changes, ran small decks of single devices and small cells, and reported the faults below (RB1 to RB9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run that covers it
+   * - RB1
+     - high
+     - Pair one-point error at the fast corner between the judged temperatures: +0.68 C near 85 C against 0.3 C,
+       because the minimum-length twin balances the drain term at 105 C only. With the trim quantisation this
+       could reach about 1.7 C.
+     - Not fixed after three recorded attempts (twin width, length and fingers, and a two-part twin). The pair
+       row now includes 60 and 85 C, and a whole-circuit row runs the temperature error at 85 C at fast (note on
+       the pair between 60 and 105 C).
+     - ``pair`` row ``pair_one_point`` at 60 and 85 C, and ``temp_error`` row ``temperature_error_hot_middle``.
+   * - RB2
+     - medium
+     - Mismatch of the small twins makes a temperature-dependent error that one-point correction does not remove,
+       about 0.23 C of sigma at fast and 105 C.
+     - The core mismatch run reads the pair's error at 105 C with the twins in place, so the pair offset spread
+       includes them at typical. The error model is to take the twin term from that run.
+     - ``core_mismatch`` row ``core_pair_offset_sigma``. The model is not built yet.
+   * - RB3
+     - medium
+     - The model's equation holds only the unit's drain term, so it cannot agree with the transistors once the
+       twins are in (1.65 C apart at tt and 105 C).
+     - The model is to carry the twins' current law, taken from the ``pair`` bench at each corner.
+     - ``model_agreement``, not built yet (``signoff/pending``).
+   * - RB4
+     - medium
+     - With the sampler idle until DONE, OUT is pulled by the sampler's charge when it first tracks, and takes
+       about 7 to 8 us to return within 90 uV.
+     - No change. DONE marks the end of calibration, and the sampler's track time from any held voltage is the
+       ADC's, stated with the output settling budget. The power-up benches start the sampler from 0 V after DONE and
+       read OUT after its track time.
+     - ``powerup`` rows ``calibration_time`` and ``residual_offset``. ``powerup_cases`` row
+       ``handover_settled_at_done`` reads OUT at DONE before the first track.
+   * - RB5
+     - medium
+     - Dropping the core's wire loads left the wires between the drawn core and the undrawn blocks without any
+       load, against the specification's estimated wire loads on schematics.
+     - Estimates at the far ends of those wires: 6 fF on VG in ``handover``, 6 fF on NA in ``ota``, 5 fF on NB
+       and 8 fF on OUT in ``resistors``.
+     - ``psrr`` and ``stability`` at every corner.
+   * - RB6
+     - medium
+     - The 8 uA output stage takes the OTA and DAC well past their 5.5 uA line of the current budget.
+     - No change. The supply current row is met with margin, and more output-stage current for rejection has
+       little room left.
+     - ``powerup`` row ``supply_current``.
+   * - RB7
+     - low
+     - The comparator output starts at the VGS of its sink, 0.52 to 0.69 V over corners, not 0.50 to 0.55 V.
+     - The note on OTA headroom is corrected. The first stage moves N1 by a few mV to absorb it, a few uV at the
+       input.
+     - ``comparator`` row ``comparator_overdrive`` at every corner and at -20 and 105 C.
+   * - RB8
+     - low
+     - The plan's input common mode of 0.25 to 0.55 V is stale. With the present unit V(NA) is 0.165 V at fast
+       and 105 C and about 0.33 V at slow and -20 C.
+     - The ``ota`` and ``dac`` benches make NA with the core's unit and twin at the PTAT current, so they run at
+       the present common mode at each corner.
+     - ``ota`` and ``dac`` at every corner.
+   * - RB9
+     - low
+     - The 8/16 um sinks are limited by DIBL, with gds/ID of 0.6 to 0.8 /V at the fold level.
+     - No change. The open-loop gain stays above the 80 dB target.
+     - ``ota`` bench gain at every corner (88 to 97 dB).

@@ -2,7 +2,7 @@
 
 weaktherm is a DTMOS PTAT temperature sensor for IHP SG13G2, made for the housekeeping ADC of an AI accelerator. It runs from the 1.08 to 1.32 V core rail and gives a ground-referred output of about 0.54 V and 1.8 mV/C at 27 C into a 2 pF sampling capacitor. A loop forces the difference between a unit DTMOS diode and an eight-unit DTMOS diode across an rppd resistor, and a third mirror leg drives the same current into ten such resistors. The OTA's offset is trimmed at every power-up by a 6-bit current DAC, searched by a SystemVerilog state machine that reads a StrongARM latch.
 
-This is the first cut: every block is a hand-written transistor netlist, the logic is co-simulated through d_cosim and Verilator, and the whole circuit powers up, searches its trim and closes its loop in ngspice. Nothing is drawn yet, and several rows of the specification are still open (see Status).
+Every block is a hand-written transistor netlist, and the logic is co-simulated through d_cosim and Verilator, so the whole circuit powers up, searches its trim and closes its loop in ngspice. The core (DTMOS units, their reverse-current twins and the cascoded mirror) is drawn, passes DRC and LVS, and every bench simulates its extraction. The other blocks are simulated from their schematics. Several rows of the specification are still open (see Status).
 
 ## Block diagram
 
@@ -22,16 +22,32 @@ This is the first cut: every block is a hand-written transistor netlist, the log
 |---|---|---|
 | bias | `spice/bias.spice` | Beta multiplier on rhigh with its start-up, VBP, VCASP and NMOS bias currents |
 | ready | `spice/ready.spice` | Replica of the OTA tail and input device, bias-present detector, RDY with hysteresis |
-| core | `spice/core.spice` | Cascoded PMOS mirror and the DTMOS units D1 and D8 |
+| core | `spice/core.spice`, `layout/core.py` | Cascoded PMOS mirror, the DTMOS units D1 and D8, and a reverse-current twin beside every unit |
 | resistors | `spice/resistors.spice` | Loop resistor, ten output segments and the output capacitor |
 | ota | `spice/ota.spice` | Folded two-stage Miller OTA with input select, output reset and DAC injection nodes |
 | trim_dac | `spice/trim_dac.spice` | 6-bit binary-weighted current-steering DAC with a half-step cell and a pre-charged reference |
 | handover | `spice/handover.spice` | Moves VG from VBP to the OTA output at the end of calibration |
+| loop_start | `spice/loop_start.spice` | Kicks NA with 16 nA while the mirror current is below a tenth of its run value, so the loop leaves its zero-current state after the hand-over |
 | latch | `spice/latch.spice` | StrongARM latch with SR output stage |
 | divider | `spice/divider.spice` | rppd divider for VMID, off after calibration |
 | weaktherm_cal | `rtl/weaktherm_cal.sv` | Reset, wait, six-bit search with the half-step shift, hand-over and DONE |
 
 The top level `spice/weaktherm.spice` holds only instances, the d_cosim logic, its bridges and the kit `sg13g2_buf_1` drivers.
+
+## Layout of the core
+
+`layout/core.py` draws the core from the kit's PCells with gdstk and writes `build/gds/core.gds` (`make layout`). It reads the device sizes from `spice/core.spice`.
+
+| Group | Arrangement |
+|---|---|
+| DTMOS units | 3 x 3 common centroid, D1 in the centre, a ring of two-finger dummies, one n-well on VSS |
+| Twins | second 3 x 3 array of the same order, twin 1 in the centre, each twin and dummy in its own n-well |
+| Mirror and cascodes | 3 x 19 grids of single fingers in common centroid (A 16, B 16, OUT 15, OUT in the centre), dummies at the row ends, n-well on VDD with an n-tap ring |
+| Guard rings and pins | p-tap rings around each group, every port labelled on Metal3 at the left edge |
+
+The core is about 133 by 157 um. `signoff/core.toml` judges it alone: KLayout DRC, LVS, extraction (capacitance only) and the row `out_leg_ratio`, the output leg's current over leg A's on the extracted core against the drawn 15/16. `layout/rules.py` measures two kit rules on the GDS itself (LU.b, the substrate tie distance of N+ outside a well, and the spacing beside wide lines), and `make layout-plot` renders `doc/layout_core.png`.
+
+![Core layout](doc/layout_core.png)
 
 ## Power-up
 
@@ -40,7 +56,7 @@ The top level `spice/weaktherm.spice` holds only instances, the d_cosim logic, i
 | Reset | while EN or RDY is low | CAL high, both OTA inputs on NA, VG on VBP, DAC reference pre-charged |
 | Synchronise and wait | 2 + 4 | DAC reference settles |
 | Search | 2 a bit | Trial code and OTA_RST on a rising edge, release on the falling edge, STROBE one cycle later, CMP read on the next rising edge |
-| Hand-over | 0.5 | CAL falls, OTA_RST is raised again for half a cycle |
+| Hand-over | 0.5 | CAL falls, VG moves from VBP to the OTA output |
 | Settle | 8 | DONE rises |
 
 DONE comes about 29.5 us after the supply and EN are valid at tt (40 us row).
@@ -75,28 +91,37 @@ The model, logic bench, reset test and flow rows are not built yet and stand in 
 
 ## Setting up and running
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator 5, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator 5, KLayout's Python module and Magic, Python 3 with NumPy, pytest and gdstk, and `signoff`, the project's sign-off command. `$PYTHON_EXE` names the Python that has the klayout module, and gdstk is installed into it as well. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-On a fresh machine, the main job builds the logic model for d_cosim and runs the power-up bench once at typical, printing its figures (about 40 s of one core):
+On a fresh machine, the main job builds the logic model for d_cosim and runs the power-up bench once at typical, printing its figures (about a minute of one core with the extracted core):
 
     make powerup
 
-The tests build the logic model and run the project's own tests of its measurement decks (pytest and NumPy must be installed):
+The tests build the logic model and the core's GDS, and run the project's own tests of its measurement decks and of `layout/rules.py`:
 
     make test
 
-CI runs `.ci/run` (also `make check`), which installs pytest and NumPy, runs `make test`, runs `signoff run signoff/weaktherm.toml` whole, prints the pending list and fails unless the last line is SIGNOFF PASS or SIGNOFF OPEN.
+CI runs `.ci/run` (also `make check`). It installs pytest, NumPy and gdstk, runs `make test` and `make rules`, runs `signoff run signoff/core.toml` and `signoff run signoff/weaktherm.toml` whole, prints the pending list and fails unless both last lines are SIGNOFF PASS or SIGNOFF OPEN.
 
-Single benches run with `make sim BENCH=psrr CORNER=slow`. `make clean` removes `build/`.
+| Target | What it does |
+|---|---|
+| `make sim BENCH=psrr CORNER=slow` | one bench at one corner |
+| `make layout`, `make rules`, `make layout-plot` | the core's GDS, the two rule measurements, the layout plot |
+| `make signoff` | both sign-off runs |
+| `make crossings` | the block benches at the crossings of the ranges, outside CI (`doc/crossings.md`) |
+| `make clean` | removes `build/` |
 
 ## Status
 
-`signoff/pending` lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet (under keys with no colon). `.ci/run` prints it after the sign-off run. The main open items of the first cut are:
+`signoff/pending` lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet (under keys with no colon). `.ci/run` prints it after the sign-off run. The main open items are:
 
-- Supply rejection at 1 MHz is 23 to 26 dB against 40 dB.
-- The residual offset at the fast corner, 105 C, is up to about 3 mV, because the OTA input pair has almost no drain-source voltage there (see the design note on OTA input pair headroom at the fast corner).
-- The DTMOS drain term at the fast corner, 105 C, leaves about -8.8 C in the one-point error of the pair alone.
-- The error model, the logic bench and flow, the core layout, the planted faults and the datasheet are not built yet.
+- Supply rejection at 1 MHz is about 30 dB at the fast corner against 40 dB (`psrr_1mhz`), with ten attempts in the design note on supply rejection.
+- The loop's phase margin is measured at five of nine points (80 to 97 degrees). At tt, -20 and 27 C and slow, -20 and 27 C the bench finds no DC operating point of the run state without the transient fallback, and it stops there rather than measure a wrong state (design note on the run-state operating point).
+- The DTMOS pair alone misses its one-point row at the fast corner between 60 and 100 C (+0.65 C at 85 C), while the whole sensor's error at 85 C is within its limit (row `temperature_error_hot_middle`).
+- The mirror offset sigma of the extracted core is 364 uV against 350 uV.
+- Power-up cases whose search runs while the supply is below about 0.96 V end one code off at the fast corner, since ready has no supply level detector.
+- Four rows are missed at one crossing of the ranges each (`doc/crossings.md`).
+- The error model, the logic bench and flow, the last two planted faults and the datasheet are not built yet.
 
 ## Documents
 
@@ -112,5 +137,6 @@ Single benches run with `make sim BENCH=psrr CORNER=slow`. `make clean` removes 
 | `tb/` | ngspice benches |
 | `model/` | gm/ID tables and their generator (`model/gmid.py`, output in `model/gmid/`) |
 | `signoff/` | Configuration, the copy of the locked limits and the pending list |
-| `tests/` | Tests of the project's measurement decks, and their cases |
-| `doc/` | Design review and design notes |
+| `layout/` | The core's layout script, the rule measurements and the plot |
+| `tests/` | Tests of the project's measurement decks and layout rules, their cases, and the planted faults |
+| `doc/` | Design review, crossings, design notes and the layout plot |

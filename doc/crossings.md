@@ -1,0 +1,46 @@
+# Crossings of the ranges
+
+The locked corners put the slow transistors with low supply and cold, and the fast transistors with high supply and hot. The specification's ranges also allow the other crossings, so each block's shortest bench is run once at the five points below, outside CI, by `make crossings`. The points are the corners of `tb/crossings.toml`, which adds four corners to the sign-off configuration.
+
+| Point | Transistors | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| slow | ss | 1.08 V | -20 C | wcs (the locked slow corner) |
+| fast_low | ff | 1.08 V | 105 C | bcs |
+| slow_hot_high | ss | 1.32 V | 105 C | wcs |
+| slow_bcs | ss | 1.08 V | -20 C | bcs |
+| fast_wcs | ff | 1.32 V | 105 C | wcs |
+
+## The run
+
+`make crossings` on 2026-12-25 from 14:09 to 14:20 UTC, on the tree of the commit that adds this file, 40 runs of `signoff sim` with `--samples 0`, one core a run, five points side by side. The figures below are copied from the logs in `build/crossings`. The benches that have the core in them (`startup`, `pair`, `loop_startup` and `comparator`) simulate the core as extracted by Magic, as their run folders show; every other block is its schematic.
+
+## Results
+
+Every row printed by the benches is listed, met or missed. The benches `ready` and `latch` have no row of their own here; their figures are listed beside them.
+
+| Bench | Row or figure | slow | fast_low | slow_hot_high | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|
+| startup | bias_startup, at most 10 us | 3.98 | 3.09 | 3.45 | 3.56 | 2.97 |
+| ready | RDY rise and fall levels, V | 0.909, 0.724 | 0.719, 0.402 | 0.847, 0.592 | 0.934, 0.770 | 0.635, 0.372 |
+| ready | tail current at the RDY rise, % of final | 99.4 | 99.8 | 99.9 | 99.1 | 99.7 |
+| pair | pair_one_point, within 0.3 C | -0.064 | +0.206 | +0.252 | -0.138 | -0.233 |
+| ota | ota_pair_headroom, at least 0.15 V | 0.550 | 0.165 | 0.310 | 0.563 | **0.140, missed** |
+| ota | ota_sink_headroom, at least 4.5 UT | 4.72 | 4.62 | 4.82 | 4.72 | 4.71 |
+| dac | trim_step_min, at least 105 uV | 108.3 | 176.6 | 169.0 | 109.3 | 182.7 |
+| dac | trim_step_max, at most 180 uV | 108.8 | 177.3 | 169.7 | 109.8 | **183.6, missed** |
+| dac | trim_range, at least 3.3 mV | 3.323 | 5.513 | 5.224 | 3.347 | 5.745 |
+| latch | smallest overdrive decided, uV; delay, ns; hold | 50; 1.79; held | 50; 1.03; held | 50; 0.96; held | 50; 1.80; held | 50; 0.69; held |
+| loop_startup | loop_startup, at most 20 us | 15.36 | 1.37 | 5.16 | **39.27, missed** | 3.34 |
+| loop_startup | loop_start_leakage, at most 0.7 nA | 5.3e-7 | 0.096 | 0.0015 | 5.5e-5 | 0.085 |
+| comparator | comparator_overdrive, at most 50 uV | 10 | **100, missed** | 10 | 10 | 10 |
+
+The latch bench tries 50 uV as its smallest overdrive, so 50 means that every overdrive it tries is decided.
+
+## Misses
+
+Four rows are missed, each at one point. They stand in the pending list under the key `crossings`, since none of the four was mended in this run.
+
+- `ota_pair_headroom` at fast_wcs, 0.140 V (0.161 V at the locked fast corner in the last full sign-off run). The same point gives the lowest NA at the end of the `ready` bench (0.260 V against 0.299 V at fast_low) and the lowest leg current in `pair` (2.41 uA against 2.98 uA at fast_low), so the input common mode is the likely cause; this was read from the five logs and not probed further. The fold level referred to the tail is where the fast corner was mended (design note on the OTA pair's headroom).
+- `trim_step_max` at fast_wcs, 183.6 uV. Over the five points the step spans 108.3 to 183.6 uV, a ratio of 1.70 against the 1.71 that the two step limits allow, and `trim_range` at slow, -20 C (3.323 mV against 3.3 mV) leaves no room to scale the step down. A narrower span needs a step that tracks the pair's gm over the passives as well as over the transistors (design note on the trim step span).
+- `loop_startup` at slow_bcs, 39.3 us, against 15.4 us at the locked slow corner. The output settles at 0.362 V there against 0.452 V at slow. The cause was not probed in this run.
+- `comparator_overdrive` at fast_low, 100 uV: the 50 uV step is not decided the right way at ff, 105 C and 1.08 V. The `ota` bench gives its lowest open-loop gain of the five points there, 86.0 dB against 88.6 to 95.1 dB; whether that is the cause was not probed in this run.
