@@ -8,6 +8,11 @@ Trim DAC transfer in the calibration state
 
 .param vdd=1.2
 
+* CODES SOLVED
+* carry_only = 1 solves codes 31 and 32 alone, for the carry step under mismatch; 0 solves all 64 codes.
+.param carry_only=0
+.csparam carry_only_c={carry_only}
+
 * SUPPLY AND CONTROLS
 vdd VDD 0 {vdd}
 vcal CALS 0 {vdd}
@@ -84,7 +89,12 @@ set vsup = $&vdd
 destroy
 let offset = vector(64)
 let code = 0
-while code lt 64
+let last = 63
+if carry_only_c gt 0.5
+  let code = 31
+  let last = 32
+end
+while code le last
   let bits = code
   let k = 0
   while k lt 6
@@ -116,6 +126,13 @@ while code lt 64
   destroy
   let code = code + 1
 end
+let step_31_32_uv = 1e6*(offset[32] - offset[31])
+echo "step_31_32_uv = $&step_31_32_uv"
+let offset_mid_uv = 1e6*(offset[31] + offset[32])/2
+echo "offset_mid_uv = $&offset_mid_uv"
+if carry_only_c gt 0.5
+  quit 0
+end
 let step = offset[1,63] - offset[0,62]
 let step_min_uv = 1e6*vecmin(step)
 let step_max_uv = 1e6*vecmax(step)
@@ -125,14 +142,10 @@ let range_mv = low_mv
 if high_mv lt low_mv
   let range_mv = high_mv
 end
-let step_31_32_uv = 1e6*(offset[32] - offset[31])
-echo "step_31_32_uv = $&step_31_32_uv"
-let offset_mid_uv = 1e6*(offset[31] + offset[32])/2
 echo "step_min_uv = $&step_min_uv"
 echo "step_max_uv = $&step_max_uv"
 echo "range_mv = $&range_mv"
 echo "range_low_mv = $&low_mv"
 echo "range_high_mv = $&high_mv"
-echo "offset_mid_uv = $&offset_mid_uv"
 .endc
 .end

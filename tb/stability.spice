@@ -39,9 +39,10 @@ save v(OUT) v(VOTA) v(VOTA_AC) v(VOTA_LOAD) i(vprobe) v(xloop.xanalog.NA) v(xloo
 
 * SOLVER
 * Plain Newton from the initial junction state ends in NaN even with every node set to its solution, so each
-* operating point starts with gmin stepping. The transient fallback is cut to 1 ns, so a point that only the
-* fallback reaches fails the checks below instead of passing on a half-settled state.
-optran 1 1 1 10p 1n 0
+* operating point rests on gmin stepping. Source stepping and the transient fallback are off: no point that was
+* measured ever reached them, and at slow, 27 C a sweep that did spent about a minute a point on fallback states
+* that failed the checks below. A point that gmin stepping does not reach now ends its sweep, and the search stops.
+optran 1 1 0 0 0 0
 
 * GATE LEVEL SEARCH
 * Three DC sweeps of vfine, each continued from its own first point, narrow the crossing of VOTA and VG from 2 mV

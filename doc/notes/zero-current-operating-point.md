@@ -19,7 +19,7 @@ The closed loop with the extracted core still needs the transient fallback at tt
 - The OTA output reaches the handover input through 1 F, and the mirror gates are set through 1 GH from two sources in series (`vbase` and `vfine`). Both are transparent from 10 Hz up, so the AC analyses see the closed loop.
 - The gate level is searched by three DC sweeps of `vfine` (2 mV steps over VDD - 0.8 V to VDD - 0.2 V, then 10 uV, then 50 nV steps), each continued from its first point, and a linear interpolation on the last one. A DC sweep is used in place of a bisection of single operating points because each fresh operating point costs about 5 s and fails now and then, while a continued sweep point costs about 25 ms.
 - The sweep limits are constants and the base is moved with `alter vbase dc = vector`, because a value passed through a shell variable keeps six digits and the crossing needs about 20 nV (VOTA moves 57 mV per uV of VG at tt, 27 C).
-- Each operating point starts with gmin stepping (`optran 1 1 1`). The transient fallback is cut to 1 ns (`optran ... 10p 1n 0`), so a point that only the fallback reaches is a half-charged state that fails the checks instead of passing.
+- Each operating point rests on gmin stepping. Source stepping and the transient fallback are off (`optran 1 1 0 0 0 0`). They were first left on with the fallback cut to 1 ns, so that a point only the fallback reached was a half-charged state that failed the checks. No measured point ever reached them, and at slow, 27 C the sweep then spent about a minute on each of 18 such points (21 minutes of one core in a sign-off run); with both off, that point stops after 16 s, and the five measured points give the same margins to 0.001 degree.
 
 The checks after the search are OUT above 0.25 V, abs(NB - NA) below 5 mV, abs(VOTA - VG) below 10 mV, and VG within 1 uV of the source that sets it. The last holds only for a DC solution, because during the fallback the 1 GH carries no current. At tt, 27 C the search ends with VOTA - VG = -0.09 mV and NB - NA = -0.04 mV.
 
