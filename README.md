@@ -63,31 +63,47 @@ DONE comes about 29.5 us after the supply and EN are valid at tt (40 us row).
 
 ## Results
 
-The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ran it on a clean clone on 2026-12-25 (verdict SIGNOFF OPEN). Every figure is from the schematic, since nothing is drawn yet. Worst means the worst value over the row's corners, temperatures and samples.
+The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ran it on a clean clone of commit 584404f on 2026-12-25 (verdict SIGNOFF OPEN, 1602 s for the whole of CI on 8 cores). Worst means the worst value over the row's corners, temperatures and samples. The last column says whether the core in that bench is the extraction of the drawn core or whether the bench has no core in it and runs its blocks from their schematics; every block other than the core is a schematic everywhere. Rows marked own row are the project's rows beside the specification's.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Worst | Status | Core |
 |---|---|---|---|---|
-| Output at typical, 27 C | 0.51 to 0.57 V | 0.5355 V | tt | met |
-| Uncorrected reading | ±10 C | -6.6 C | fast | met |
-| Calibration time | ≤ 40 us | 32.5 us | slow | met |
-| Supply current, typical | ≤ 25 uA | 13.6 uA | tt | met |
-| Supply shift, 1.08 to 1.32 V | ≤ 0.5 C | 0.30 C | fast | met |
-| Bias start-up | ≤ 10 us | 4.5 us | slow | met |
-| Trim step, smallest | ≥ 105 uV | 109.3 uV | fast, -20 C | met |
-| Trim step, largest | ≤ 180 uV | 184.5 uV | slow, 105 C | missed |
-| Trim range | ≥ 3.3 mV | 3.38 mV | fast, -20 C | met |
-| Residual offset, 20 samples | ±150 uV | -3173 uV | fast | missed (tt -150.7 to +77.1 uV) |
-| Temperature error | ±1.5 C | -7.6 C | fast, 105 C | missed (slow -0.05 C) |
-| Supply rejection at 1 MHz | ≥ 40 dB | 22.9 dB at tt | tt, fast | missed |
-| Loop phase margin | ≥ 45° | 46.3° measured | fast, 27 C | not measured at four points |
-| Loop start-up from zero current | ≤ 20 us | 19.8 us at fast | fast | not measured at tt and slow |
-| Pair one-point error (own row) | ±0.3 C | -8.8 C | fast, 105 C | missed |
-| Comparator overdrive (own row) | ≤ 50 uV | 20 uV at tt | tt | missed at fast, not measured at slow |
-| Power-up cases: EN tied, 1 us and 100 us ramps, EN pulse, supply dip (own rows) | ±150 uV | 130.3 uV | fast | met |
-| Planted ±2.5 mV offset, 100 us ramp (own row) | ±150 uV | +222.6 uV | fast | missed (slow -19.0 and +15.0 uV) |
-| Planted offset code shift (own rows) | 13 to 24 codes | 14 and -14 | fast | met |
+| Residual offset, 20 samples a corner (`residual_offset`) | ±150 uV | 99.53 uV, slow, sample 11 | met | extracted core |
+| Calibration time (`calibration_time`) | ≤ 40 us | 32.51 us, slow | met | extracted core |
+| Temperature error, one-point corrected, -20 and 105 C (`temperature_error`) | ±1.5 C | 0.4679 C, fast 105 C | met | extracted core |
+| Temperature error at 85 C, fast (own row) (`temperature_error_hot_middle`) | ±1.5 C | 1.196 C, fast 85 C | met | extracted core |
+| Supply shift, 1.08 to 1.32 V (`supply_shift`) | ≤ 0.5 C | 0.3027 C, fast | met | extracted core |
+| Supply rejection at 1 MHz (`psrr_1mhz`) | ≥ 40 dB | 30.36 dB, fast (tt and slow: no operating point) | missed | extracted core |
+| Supply current, typical (`supply_current`) | ≤ 25 uA | 21.21 uA, tt | met | extracted core |
+| Output at typical, 27 C (`output_typical`) | 0.51 to 0.57 V | 0.5406 V, tt | met | extracted core |
+| Uncorrected reading (`output_ptat`) | ±10 C | 5.798 C, fast | met | extracted core |
+| Trim step, smallest (`trim_step_min`) | ≥ 105 uV | 108.3 uV, slow -20 C | met | schematic |
+| Trim step, largest (`trim_step_max`) | ≤ 180 uV | 179.3 uV, fast 105 C | met | schematic |
+| Trim range (`trim_range`) | ≥ 3.3 mV | 3.323 mV, slow -20 C | met | schematic |
+| Trim step 31 to 32, 20 samples at tt and fast (own row) (`trim_carry_step`) | ≥ 0 uV | 92.25 uV, tt, sample 4 | met | schematic |
+| Loop phase margin (`loop_phase_margin`) | ≥ 45° | 80.21°, fast -20 C (tt and slow at -20 and 27 C: no operating point) | not measured at four points | extracted core |
+| Bias start-up (`bias_startup`) | ≤ 10 us | 3.976 us, slow | met | extracted core |
+| Loop start-up from VG at VDD (`loop_startup`) | ≤ 20 us | 15.36 us, slow | met | extracted core |
+| Loop start-up at -20 and 105 C (own row) (`loop_startup_temperature`) | ≤ 20 us | 15.36 us, slow -20 C | met | extracted core |
+| Start-up switch leakage into NA (own row) (`loop_start_leakage`) | ≤ 0.7 nA | 0.1002 nA, fast 105 C | met | extracted core |
+| DTMOS pair one-point error, -20 to 105 C (own row) (`pair_one_point`) | ±0.3 C | 0.6542 C, fast 85 C | missed | extracted core |
+| DTMOS pair offset sigma, 20 samples (own row) (`core_pair_offset_sigma`) | ≤ 400 uV | 331.6 uV, tt | met | extracted core |
+| Mirror offset sigma, 20 samples (own row) (`core_mirror_offset_sigma`) | ≤ 350 uV | 363.6 uV, tt | missed | extracted core |
+| Comparator overdrive, -20 and 105 C (own row) (`comparator_overdrive`) | ≤ 50 uV | 20 uV, tt -20 C | met | extracted core |
+| OTA input pair VSD (own row) (`ota_pair_headroom`) | ≥ 0.15 V | 0.158 V, fast | met | schematic |
+| OTA sink VDS (own row) (`ota_sink_headroom`) | ≥ 4.5 UT | 4.717 UT, slow | met | schematic |
+| OUT settled at DONE after the hand-over (own row) (`handover_settled_at_done`) | ≤ 90 uV | 24.3 uV, slow -20 C | met | extracted core |
+| EN tied, 1 us ramp (own row) (`en_tied_fast_ramp_residual`) | ±150 uV | 96.27 uV, slow | met | extracted core |
+| EN tied, 100 us ramp (own row) (`en_tied_slow_ramp_residual`) | ±150 uV | 244.4 uV, fast | missed | extracted core |
+| EN pulse (own row) (`en_pulse_residual`) | ±150 uV | 96.26 uV, slow | met | extracted core |
+| Supply dip after DONE (own row) (`supply_dip_residual`) | ±150 uV | 96.27 uV, slow | met | extracted core |
+| Supply dip to 0.8 V in the wait (own row) (`wait_dip_residual`) | ±150 uV | 96.26 uV, slow | met | extracted core |
+| Supply dip to 0.8 V in the search (own row) (`search_dip_residual`) | ±150 uV | 244.4 uV, fast | missed | extracted core |
+| Planted ±2.5 mV offset, 100 us ramp (own row) (`planted_offset_residual`) | ±150 uV | 412.2 uV, fast -2.5 mV planted | missed | extracted core |
+| Planted +2.5 mV, code shift (own row) (`planted_offset_code_shift_up`) | 13 to 24 codes | 23 codes, slow +2.5 mV planted | met | extracted core |
+| Planted -2.5 mV, code shift (own row) (`planted_offset_code_shift_down`) | -24 to -13 codes | -22 codes, slow -2.5 mV planted | met | extracted core |
+| Calibration time of the slow mismatch samples, sample 16 among them (own row) (`slow_sample16_calibrates`) | ≤ 40 us | 33.5 us, slow, sample 7 | met | extracted core |
 
-The model, logic bench, reset test and flow rows are not built yet and stand in the pending list.
+The model, logic bench, reset test and flow rows are not built yet and stand in the pending list. On the core alone, `signoff run signoff/core.toml` in the same CI run gave SIGNOFF PASS: DRC clean, LVS matching 24 devices and 8 ports, the output leg's current at 0.9375 of leg A's at all three corners (row `out_leg_ratio`, 0.933 to 0.942), and the planted layout fault caught at 0.875. In the whole sensor's run the planted circuit fault (the start-up switch drawn at minimum length) was caught by `loop_start_leakage` at 2.01 nA, fast, 105 C.
 
 ## Setting up and running
 
@@ -115,8 +131,8 @@ CI runs `.ci/run` (also `make check`). It installs pytest, NumPy and gdstk, runs
 
 `signoff/pending` lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet (under keys with no colon). `.ci/run` prints it after the sign-off run. The main open items are:
 
-- Supply rejection at 1 MHz is about 30 dB at the fast corner against 40 dB (`psrr_1mhz`), with ten attempts in the design note on supply rejection.
-- The loop's phase margin is measured at five of nine points (80 to 97 degrees). At tt, -20 and 27 C and slow, -20 and 27 C the bench finds no DC operating point of the run state without the transient fallback, and it stops there rather than measure a wrong state (design note on the run-state operating point).
+- Supply rejection at 1 MHz is 30.4 dB at the fast corner against 40 dB (`psrr_1mhz`), with ten attempts in the design note on supply rejection; at tt and slow the bench finds no operating point, as below.
+- The loop's phase margin is measured at five of nine points (80 to 97 degrees). At tt, -20 and 27 C and slow, -20 and 27 C gmin stepping reaches no DC operating point of the run state, and the bench stops there rather than measure a wrong state (design note on the run-state operating point).
 - The DTMOS pair alone misses its one-point row at the fast corner between 60 and 100 C (+0.65 C at 85 C), while the whole sensor's error at 85 C is within its limit (row `temperature_error_hot_middle`).
 - The mirror offset sigma of the extracted core is 364 uV against 350 uV.
 - Power-up cases whose search runs while the supply is below about 0.96 V end one code off at the fast corner, since ready has no supply level detector.
