@@ -16,7 +16,17 @@ The `pair` bench now feeds the pair with the current that the loop forces throug
 
 ## Status
 
-Met on the schematic. Row `pair_one_point` (±0.3 C):
+In the sign-off run of commit 584404f, with the extracted core (wiring capacitance only) and the row's temperatures widened to -20, 27, 60, 85 and 105 C, `pair_one_point` gives:
+
+| Corner | −20 C | 60 C | 85 C | 105 C |
+|---|---|---|---|---|
+| tt | +0.21 C | −0.13 C | −0.17 C | −0.27 C |
+| slow | −0.06 C | +0.01 C | +0.07 C | +0.25 C |
+| fast | +0.26 C | +0.27 C | +0.65 C, missed | +0.21 C |
+
+The miss at fast, 85 C is the subject of the note on the DTMOS pair between 60 and 105 C.
+
+Earlier result on the schematic core, row `pair_one_point` (±0.3 C):
 
 | Corner | −20 C | 105 C |
 |---|---|---|

@@ -24,4 +24,4 @@ The last row is from `signoff sim signoff/weaktherm.toml powerup --corner tt --s
 
 ## Status
 
-Met at typical. The row `output_typical` passes with 0.5423 V.
+Met at typical. The row `output_typical` passed with 0.5423 V on the schematic core, and with 0.5406 V on the extracted core in the sign-off run of commit 584404f.

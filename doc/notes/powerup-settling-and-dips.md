@@ -108,7 +108,9 @@ Figures named by row come from `signoff sim signoff/weaktherm.toml powerup_cases
 
 ## Status
 
-- The bench and the logic changes are in place. `handover_settled_at_done` still misses at five of the six points until the two OTA changes are made, and meets 90 uV with margin at all six with them.
-- With the OTA changes the search at slow and -20 C ends one code higher (code 31, +109.3 uV, against code 32, -23.2 uV). Its first decision has only about 43 uV of overdrive, and the row's 150 uV still holds, but the residual rows should be run again with the changes.
-- `search_dip_residual` misses at fast (420.6 uV, code 29) and now at tt (240.9 uV, code 30). It needs the VDD level detector in `ready` described above.
-- The damping of the loop at slow and -20 C (about 40 degrees) should be confirmed once `stability` finds its operating point there.
+The points below were written when the bench and the logic changes were in place and the two OTA changes (the second stage's diode in CAL and the filter bypass) were not yet; both are now in `spice/ota.spice`. In the sign-off run of commit 584404f:
+
+- `handover_settled_at_done` is met at all six points, 24.3 uV at worst (slow, -20 C) against 90 uV.
+- `residual_offset` is met at every corner over its 20 samples (-91.3 to +99.5 uV).
+- `wait_dip_residual` is met (96.3 uV at worst). `search_dip_residual` misses at fast only (244.4 uV, one code; tt -37.7 uV, slow +96.3 uV). It needs the VDD level detector in `ready` described above, which is a change to the plan and waits for its design review.
+- The damping of the loop at slow and -20 C is still unconfirmed, since `stability` finds no operating point there (note on the run-state operating point).

@@ -40,4 +40,4 @@ The case is kept in the row `slow_sample16_calibrates`, which holds t_cal_us at 
 
 ## Status
 
-Fixed. The 20-sample slow run still misses the residual offset row (-201 to +306 uV, two samples outside), which is a matter of the OTA and the trim search and not of RDY.
+Fixed. When this was written, the 20-sample slow run still missed the residual offset row (-201 to +306 uV, two samples outside), a matter of the OTA and the trim search and not of RDY. With the OTA repairs, the sign-off run of commit 584404f meets it at slow (every sample within -91.3 to +99.5 uV over the three corners), and every slow sample calibrates within 33.5 us (row `slow_sample16_calibrates`).

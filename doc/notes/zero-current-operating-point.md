@@ -56,4 +56,4 @@ All four were taken out again, so the benches are as described above, except tha
 
 ## Status
 
-Open at slow and at tt, -20 C. The zero-current state is mended in the circuit. The run-state benches find the run-state point without the fallback at six of nine `stability` points (tt at 27 and 105 C, slow at 105 C, fast at all three temperatures), and at tt, 27 C and fast, 27 and 105 C in `psrr`. Where the solver fails they stop instead of measuring. The cold and slow points need an operating point at the crossing that gmin stepping reaches every time. Breaking the bias at DC makes the sweeps pass at those points but not the final point, and ngspice starts every AC analysis from a fresh operating point, so a solution found by continuation cannot be handed to it. The ringing seen after the hand-over at slow, -20 C (about three cycles near 1.4 to 3.3 MHz) cannot be tied to a phase margin until that point is measured.
+Open at tt and slow, -20 and 27 C. The zero-current state is mended in the circuit. In the sign-off run of commit 584404f `stability` finds the run-state point at five of nine points (tt and slow at 105 C, fast at all three temperatures, 80.2 to 96.6 degrees) and `psrr` at fast only. Where gmin stepping fails the benches stop instead of measuring, within a minute. The cold points need an operating point at the crossing that gmin stepping reaches every time. Breaking the bias at DC makes the sweeps pass at those points but not the final point, and ngspice starts every AC analysis from a fresh operating point, so a solution found by continuation cannot be handed to it. The ringing seen after the hand-over at slow, -20 C (about three cycles near 1.4 to 3.3 MHz) cannot be tied to a phase margin until that point is measured.
