@@ -21,18 +21,24 @@ vhold hold 0 pwl(0 1 {t_release} 1 {t_release+10n} 0)
 
 .control
 save v(OUT) @n.xloop.xanalog.xstart.xis.nsg13_lv_pmos[ids]
-tran 10n 50u
+* The final value is the mean over the last 2 us. A start-up that has not entered the 1 % band 2 us before that
+* window stops the bench, because its final value would then be taken while OUT still moves.
+tran 10n 80u
 let t_from = t_release_s
 meas tran vout_held find v(OUT) at=$&t_from
-meas tran vout_final avg v(OUT) from=48u to=50u
+meas tran vout_final avg v(OUT) from=78u to=80u
 if vout_final lt 0.25
   echo the loop stayed in its zero-current state
   quit 1
 end
 let error_band = abs(v(OUT) - vout_final) - 0.01 * vout_final
 meas tran t_settle when error_band=0 cross=last
+if t_settle gt 76u
+  echo the output had not settled 2 us before the window that gives its final value
+  quit 1
+end
 let t_settle_us = (t_settle - t_release_s) * 1e6
-meas tran kick_off_a avg @n.xloop.xanalog.xstart.xis.nsg13_lv_pmos[ids] from=48u to=50u
+meas tran kick_off_a avg @n.xloop.xanalog.xstart.xis.nsg13_lv_pmos[ids] from=78u to=80u
 let kick_off_na = kick_off_a * 1e9
 print vout_held vout_final t_settle_us kick_off_na
 .endc

@@ -136,7 +136,7 @@ CI runs `.ci/run` (also `make check`). It installs pytest, NumPy and gdstk, runs
 - The DTMOS pair alone misses its one-point row at the fast corner between 60 and 100 C (+0.65 C at 85 C), while the whole sensor's error at 85 C is within its limit (row `temperature_error_hot_middle`).
 - The mirror offset sigma of the extracted core is 364 uV against 350 uV.
 - Power-up cases whose search runs while the supply is below about 0.96 V end one code off at the fast corner, since ready has no supply level detector.
-- Four rows are missed at one crossing of the ranges each (`doc/crossings.md`).
+- Four rows are missed at one crossing of the ranges each (`doc/crossings.md`). At slow with low-sheet passives (ss, 1.08 V, -20 C, bcs) the loop does not settle but oscillates near 3 MHz (design note on the loop oscillating at slow with low-sheet passives).
 - The error model, the logic bench and flow, the last two planted faults and the datasheet are not built yet.
 
 ## Documents

@@ -30,7 +30,7 @@ Every row printed by the benches is listed, met or missed. The benches `ready` a
 | dac | trim_step_max, at most 180 uV | 108.8 | 177.3 | 169.7 | 109.8 | **183.6, missed** |
 | dac | trim_range, at least 3.3 mV | 3.323 | 5.513 | 5.224 | 3.347 | 5.745 |
 | latch | smallest overdrive decided, uV; delay, ns; hold | 50; 1.79; held | 50; 1.03; held | 50; 0.96; held | 50; 1.80; held | 50; 0.69; held |
-| loop_startup | loop_startup, at most 20 us | 15.36 | 1.37 | 5.16 | **39.27, missed** | 3.34 |
+| loop_startup | loop_startup, at most 20 us | 15.36 | 1.37 | 5.16 | **oscillates, missed** (see below) | 3.34 |
 | loop_startup | loop_start_leakage, at most 0.7 nA | 5.3e-7 | 0.096 | 0.0015 | 5.5e-5 | 0.085 |
 | comparator | comparator_overdrive, at most 50 uV | 10 | **100, missed** | 10 | 10 | 10 |
 
@@ -38,9 +38,9 @@ The latch bench tries 50 uV as its smallest overdrive, so 50 means that every ov
 
 ## Misses
 
-Four rows are missed, each at one point. They stand in the pending list under the key `crossings`, since none of the four was mended in this run.
+Four rows are missed, each at one point. They stand in the pending list under the key `crossings`, since none of the four was mended. The loop start-up bench was mended after the run (below); the row's miss at slow_bcs was not.
 
 - `ota_pair_headroom` at fast_wcs, 0.140 V (0.161 V at the locked fast corner in the last full sign-off run). The same point gives the lowest NA at the end of the `ready` bench (0.260 V against 0.299 V at fast_low) and the lowest leg current in `pair` (2.41 uA against 2.98 uA at fast_low), so the input common mode is the likely cause; this was read from the five logs and not probed further. The fold level referred to the tail is where the fast corner was mended (design note on the OTA pair's headroom).
 - `trim_step_max` at fast_wcs, 183.6 uV. Over the five points the step spans 108.3 to 183.6 uV, a ratio of 1.70 against the 1.71 that the two step limits allow, and `trim_range` at slow, -20 C (3.323 mV against 3.3 mV) leaves no room to scale the step down. A narrower span needs a step that tracks the pair's gm over the passives as well as over the transistors (design note on the trim step span).
-- `loop_startup` at slow_bcs, 39.3 us, against 15.4 us at the locked slow corner. The output settles at 0.362 V there against 0.452 V at slow. The cause was not probed in this run.
+- `loop_startup` at slow_bcs: the loop oscillates. The first run printed 39.3 us, but that bench took OUT's final value as its mean over 48 to 50 us and its settling time as the last crossing of a 1 % band around it, while OUT was still swinging. The bench now runs to 80 us, takes the final value over 78 to 80 us, and stops without a figure when the last band crossing falls after 76 us. Re-run at 17:00 UTC with that bench (`signoff sim tb/crossings.toml loop_startup` at all five points, logs in `build/crossings_ls`): the other four points give the figures in the table to within 0.01 us, and slow_bcs stops. A copy of its run printing OUT every 5 us shows it swinging between 0.290 and 0.461 V from 60 to 80 us, with a maximum at 60.63 us and a minimum at 60.79 us, so near 3 MHz. At the locked slow corner OUT settles within 1 % by 15.4 us after release. The cause was not probed; the design note on the loop oscillating at slow with low-sheet passives says what was seen and what is left to try.
 - `comparator_overdrive` at fast_low, 100 uV: the 50 uV step is not decided the right way at ff, 105 C and 1.08 V. The `ota` bench gives its lowest open-loop gain of the five points there, 86.0 dB against 88.6 to 95.1 dB; whether that is the cause was not probed in this run.
