@@ -84,6 +84,12 @@ let core_offset_uv = -1e6*core_error_c*$dvloop_27/(78 + core_error_c)
 let pair_offset_uv = -1e6*pair_error_c*$dv_27/(78 + pair_error_c)
 let mirror_offset_uv = core_offset_uv - pair_offset_uv
 let loop_residual_uv = 1e6*max($residual_27, $residual_105)
+* A secant search that has not closed the loop would pass its NA - NB into the mirror term, so the run stops above
+* 5 uV, 1.4 % of the mirror row's 350 uV. The 20 samples at tt close it to 0.09 to 0.39 uV.
+if loop_residual_uv gt 5
+  echo the secant search left NA and NB apart, so no offsets are given
+  quit 1
+end
 print core_error_c pair_error_c core_offset_uv pair_offset_uv mirror_offset_uv loop_residual_uv
 .endc
 .end
