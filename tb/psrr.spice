@@ -206,5 +206,18 @@ let one_plus_t = abs(1 + (voltage_gain * current_gain - 1) / (voltage_gain + cur
 let one_plus_t_1meg = one_plus_t[0]
 let one_plus_t_10meg = one_plus_t[10]
 print one_plus_t_1meg one_plus_t_10meg
+
+* WIDE SWEEPS FOR THE DATASHEET PLOT
+* Written into the run folder for model/plots.py; the sweep judges nothing.
+alter vtrack dc = 0
+alter vtrackb dc = $&vdd_c
+ac dec 10 1k 100meg
+let rejection_open_db = -db(v(OUT))
+wrdata psrr_open.txt rejection_open_db
+alter vtrack dc = $&vdd_c
+alter vtrackb dc = 0
+ac dec 10 1k 100meg
+let rejection_closed_db = -db(v(OUT))
+wrdata psrr_closed.txt rejection_closed_db
 .endc
 .end

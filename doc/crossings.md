@@ -38,7 +38,7 @@ The latch bench tries 50 uV as its smallest overdrive, so 50 means that every ov
 
 ## Misses
 
-Four rows are missed, each at one point. They stand in the pending list under the key `crossings`, since none of the four was mended. The loop start-up bench was mended after the run (below); the row's miss at slow_bcs was not.
+Four rows are missed, each at one point. They stand in the pending list as rows of the crossings configuration (`crossings:spec:ROW`), since none of the four was mended. The loop start-up bench was mended after the run (below); the row's miss at slow_bcs was not.
 
 - `ota_pair_headroom` at fast_wcs, 0.140 V (0.161 V at the locked fast corner in the last full sign-off run). The same point gives the lowest NA at the end of the `ready` bench (0.260 V against 0.299 V at fast_low) and the lowest leg current in `pair` (2.41 uA against 2.98 uA at fast_low), so the input common mode is the likely cause; this was read from the five logs and not probed further. The fold level referred to the tail is where the fast corner was mended (design note on the OTA pair's headroom).
 - `trim_step_max` at fast_wcs, 183.6 uV. Over the five points the step spans 108.3 to 183.6 uV, a ratio of 1.70 against the 1.71 that the two step limits allow, and `trim_range` at slow, -20 C (3.323 mV against 3.3 mV) leaves no room to scale the step down. A narrower span needs a step that tracks the pair's gm over the passives as well as over the transistors (design note on the trim step span).

@@ -16,4 +16,4 @@ Not probed. What is known: the loop's phase margin at slow and -20 C has never b
 
 ## Status
 
-Open, in the pending list under `crossings`. Next steps: probe VG, VOTA, N1, the bias's VBP and the start-up device's current at slow_bcs to find which node leads; then measure that loop's margin with the loop broken at the right place.
+Open, in the pending list as the row `crossings:spec:loop_startup`. Next steps: probe VG, VOTA, N1, the bias's VBP and the start-up device's current at slow_bcs to find which node leads; then measure that loop's margin with the loop broken at the right place.
