@@ -41,6 +41,16 @@ powerup: cosim
 sim: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# CALIBRATION LOGIC
+# The SystemVerilog bench and reset test in Icarus, and the logic through the stock OpenROAD flow on one core.
+.PHONY: logic flow
+
+logic:
+	tb/logic/run.sh
+
+flow:
+	tb/flow/run.sh
+
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 # Each block's shortest bench at each crossing of tb/crossings.toml, at that crossing's own temperature. The corners
 # run side by side, one core each. Logs are kept in build/crossings, and doc/crossings.md records their results.
