@@ -1,0 +1,27 @@
+# Trim decision in the error model
+
+## Symptom
+
+The first version of the `model` bench gave `agreement_c = 0.884` at tt, against 0.3 C. At -20 C the model read +0.258 C and the transistors (`temp_error`) +0.249 C, but at 105 C the model read -0.520 C and the transistors +0.364 C.
+
+## Cause
+
+The model let the search keep a trial code while the calibration-state offset of the DAC bench was at or below zero. At tt and 105 C that offset is -4.3 uV at code 32, so the model kept code 32 and left a residual of -81 uV. The transistors cleared the bit and ended on code 31 with a residual of +91 uV, one step away, which is 0.89 C at 105 C.
+
+The comparator path does not decide at zero. After the OTA reset is released the first trial turns at a small negative offset, the same decision bias that the note on the comparator reset kick describes and that the `comparator` bench shows as a failure at 10 uV of overdrive in one sign. The residual offsets of the 20 power-up samples at tt lean the same way: their mean is about +21 uV.
+
+## Fix
+
+The model bench now measures the decision threshold. A deck of the comparator path without the core and the bias block (OTA, DAC, divider, latch and the kit buffers, the DAC bench's bias mirror) runs the first trial at code 32 and bisects the threshold shift of the OTA's NA input device at which the latch turns. The DAC bench converts the shift into its own offset, with a second operating point at 100 uV of shift, and the search keeps a code while its offset is not above that threshold.
+
+| Corner | Threshold at 27 C | Nominal codes at -20, 27, 105 C |
+|---|---|---|
+| tt | -21.0 uV | 32, 32, 31 |
+| slow | -44.2 uV | 31, 31, 31 |
+| fast | -8.4 uV | 32, 32, 31 |
+
+The residuals and errors of the transistor runs point to the same codes wherever they were run (tt at -20, 27 and 105 C; slow at -20 C, whose residual of +96 uV needs a threshold below -40.6 uV; fast at 105 C). At tt the model now reads +0.258 and +0.373 C against +0.249 and +0.364 C.
+
+## Limits
+
+The threshold is measured at 27 C only and applied at every temperature. Several nominal decisions lie within a few microvolts of it (6.6 uV at tt and 27 C, 0.9 uV at slow and 27 C), so one code of the nominal curve at those points is not settled by the model, and the bench prints the margin and the error with either neighbouring code.
