@@ -2,8 +2,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/weaktherm.toml
 CORNER ?= tt
+SIGNOFF_RUN ?= build/signoff/weaktherm
 
-.PHONY: all cosim layout rules layout-plot gmid powerup sim crossings test signoff pending check clean
+.PHONY: all cosim layout rules layout-plot gmid plots powerup sim crossings test signoff pending check clean
 
 all: cosim layout
 
@@ -33,6 +34,12 @@ layout-plot: layout
 # SIZING TABLES
 gmid:
 	$(PYTHON) model/gmid.py
+
+# DATASHEET PLOTS
+# From the run folders of a whole signoff run; RUN names that run on every plot (for example the CI run of a commit).
+plots:
+	test -n "$(RUN)" || (echo "name the signoff run: make plots RUN='...'"; exit 1)
+	$(PYTHON) model/plots.py --run $(SIGNOFF_RUN) --label "$(RUN)" --out doc
 
 # MAIN JOB AND SINGLE BENCHES
 powerup: cosim

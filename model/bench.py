@@ -20,8 +20,8 @@ DAC_TEMPS = [-20, 27, 105]
 DAC_CODES = [0, 31, 32, 63]
 AGREEMENT_TEMPS = [-20, 105]
 MISMATCH_TEMPS = [-20, 42.5, 105]  # one DC sweep of temperature, in equal steps
-MISMATCH_CORES = 12
-OTA_SAMPLES = 12
+MISMATCH_CORES = 30
+OTA_SAMPLES = 30
 MODEL_SAMPLES = 200
 MODEL_SEED = 2027
 LOOP_LIMIT = 5e-6  # V, NA - NB left by a secant search, the limit of the core mismatch bench
@@ -66,12 +66,14 @@ class Bench:
     # NOMINAL CORE
     def core(self):
         names = [f"{quantity}_{name(t)}" for t in CURVE_TEMPS
-                 for quantity in ("loop_residual", "vout", "dv", "vg", "ileg", "vna")]
+                 for quantity in ("loop_residual", "vout", "dv", "vg_base", "vg_offset_uv", "ileg", "vna")]
         names += [f"{quantity}_{side}" for side in ("low", "high") for quantity in ("supply_residual", "vout_vdd", "vdd")]
         figures = self.project_deck("core", "tb/model_core.spice", names, {"supply_temp": self.temp})
         for key, value in figures.items():
             if "residual" in key and value > LOOP_LIMIT:
                 raise SimulationError(f"the secant search left {key} = {value:.3g} V")
+        for t in CURVE_TEMPS:
+            figures[f"vg_{name(t)}"] = figures[f"vg_base_{name(t)}"] + 1e-6 * figures[f"vg_offset_uv_{name(t)}"]
         return figures
 
     # CORE MISMATCH

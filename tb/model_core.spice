@@ -35,16 +35,20 @@ set vgb = "$&vstart"
 
 * CLOSED LOOP OVER TEMPERATURE
 * Secant steps on VG from the last temperature's solution, stopped below 0.1 uV of NA - NB, at the solver's
-* resolution, or after 12 steps.
+* resolution, or after 12 steps. A shell variable keeps only six digits, 10 uV of VG, which leaves several
+* microvolts of NA - NB at fast, so VG is carried as microvolts from a fixed base and altered from a vector.
 foreach tc -20 0 27 60 85 105
   option temp=$tc
-  let vnext = $vgb - 0.002
-  set vga = "$&vnext"
-  alter vgate dc = $vga
+  set vbase = $vgb
+  set ra = -2000
+  set rb = 0
+  let vg_now = $vbase + $ra*1e-6
+  alter vgate dc = vg_now
   op
   let f = v(na)-v(nb)
   set fa = "$&f"
-  alter vgate dc = $vgb
+  let vg_now = $vbase + $rb*1e-6
+  alter vgate dc = vg_now
   op
   let f = v(na)-v(nb)
   set fb = "$&f"
@@ -55,17 +59,20 @@ foreach tc -20 0 27 60 85 105
     if done_v
       break
     end
-    let vgn = $vgb - $fb*($vgb - $vga)/df
-    set vga = $vgb
+    let rn = $rb - $fb*($rb - $ra)/df
+    set ra = $rb
     set fa = $fb
-    set vgb = "$&vgn"
-    alter vgate dc = $vgb
+    set rb = "$&rn"
+    let vg_now = $vbase + $rb*1e-6
+    alter vgate dc = vg_now
     op
     let f = v(na)-v(nb)
     set fb = "$&f"
     let next_v = $steps + 1
     set steps = "$&next_v"
   end
+  let vg_now = $vbase + $rb*1e-6
+  set vgb = "$&vg_now"
   let residual = abs(v(na)-v(nb))
   let vout = v(out)
   let dv = v(na)-v(n8)
@@ -75,7 +82,8 @@ foreach tc -20 0 27 60 85 105
   echo "loop_residual_$tc = $&residual"
   echo "vout_$tc = $&vout"
   echo "dv_$tc = $&dv"
-  echo "vg_$tc = $vgb"
+  echo "vg_base_$tc = $vbase"
+  echo "vg_offset_uv_$tc = $rb"
   echo "ileg_$tc = $&ileg"
   echo "iout_$tc = $&iout"
   echo "vna_$tc = $&vna"
@@ -95,13 +103,16 @@ foreach supply 1.08 1.32
   alter vcas dc = $&vcas_v
   let vnext = $vgb + $supply - $vsupply
   set vgb = "$&vnext"
-  let vnext = $vgb - 0.002
-  set vga = "$&vnext"
-  alter vgate dc = $vga
+  set vbase = $vgb
+  set ra = -2000
+  set rb = 0
+  let vg_now = $vbase + $ra*1e-6
+  alter vgate dc = vg_now
   op
   let f = v(na)-v(nb)
   set fa = "$&f"
-  alter vgate dc = $vgb
+  let vg_now = $vbase + $rb*1e-6
+  alter vgate dc = vg_now
   op
   let f = v(na)-v(nb)
   set fb = "$&f"
@@ -112,17 +123,20 @@ foreach supply 1.08 1.32
     if done_v
       break
     end
-    let vgn = $vgb - $fb*($vgb - $vga)/df
-    set vga = $vgb
+    let rn = $rb - $fb*($rb - $ra)/df
+    set ra = $rb
     set fa = $fb
-    set vgb = "$&vgn"
-    alter vgate dc = $vgb
+    set rb = "$&rn"
+    let vg_now = $vbase + $rb*1e-6
+    alter vgate dc = vg_now
     op
     let f = v(na)-v(nb)
     set fb = "$&f"
     let next_v = $steps + 1
     set steps = "$&next_v"
   end
+  let vg_now = $vbase + $rb*1e-6
+  set vgb = "$&vg_now"
   let residual = abs(v(na)-v(nb))
   let vout = v(out)
   echo "supply_residual_$side = $&residual"

@@ -2,7 +2,7 @@
 
 weaktherm is a DTMOS PTAT temperature sensor for IHP SG13G2, made for the housekeeping ADC of an AI accelerator. It runs from the 1.08 to 1.32 V core rail and gives a ground-referred output of about 0.54 V and 1.8 mV/C at 27 C into a 2 pF sampling capacitor. A loop forces the difference between a unit DTMOS diode and an eight-unit DTMOS diode across an rppd resistor, and a third mirror leg drives the same current into ten such resistors. The OTA's offset is trimmed at every power-up by a 6-bit current DAC, searched by a SystemVerilog state machine that reads a StrongARM latch.
 
-Every block is a hand-written transistor netlist, and the logic is co-simulated through d_cosim and Verilator, so the whole circuit powers up, searches its trim and closes its loop in ngspice. The core (DTMOS units, their reverse-current twins and the cascoded mirror) is drawn, passes DRC and LVS, and every bench simulates its extraction. The other blocks are simulated from their schematics. Several rows of the specification are still open (see Status).
+Every block is a hand-written transistor netlist, and the logic is co-simulated through d_cosim and Verilator, so the whole circuit powers up, searches its trim and closes its loop in ngspice. The core (DTMOS units, their reverse-current twins and the cascoded mirror) is drawn, passes DRC and LVS, and every bench simulates its extraction. The other blocks are simulated from their schematics. A Python model carries the errors over 200 mismatch samples, the logic has its own self-checking bench and goes through the stock OpenROAD flow, and the datasheet (`doc/datasheet.md`) gives the firmware's one-point correction and the ADC's track time. Several rows of the specification are still open (see Status).
 
 ## Block diagram
 
@@ -61,6 +61,26 @@ The core is about 133 by 157 um. `signoff/core.toml` judges it alone: KLayout DR
 
 DONE comes about 29.5 us after the supply and EN are valid at tt (40 us row).
 
+## Error model
+
+`model/bench.py` is the `model` command bench. At each corner it simulates the blocks through the configuration's own header and netlists, with the core extracted, and feeds the results to the model of `model/error_model.py`:
+
+V = G (kT/q [ln 8 + c(T)] + v_dt + v_m + r)
+
+| Term | Block simulation (deck) |
+|---|---|
+| G, c(T) | closed core loop with a secant search on VG standing for the OTA, -20 to 105 C (`tb/model_core.spice`) |
+| v_dt, v_m | thirty mismatch draws of the extracted core, the pair at equal feeds and the three legs at the loop's gate voltage, over temperature |
+| r | OTA and DAC at codes 0, 31, 32 and 63 at -20, 27 and 105 C (`tb/model_dac.spice`), thirty mismatch draws of the OTA's offset, and the comparator path's decision threshold (`tb/model_comparator.spice`) |
+| supply gain | core loop at 1.08 and 1.32 V and the OTA's offset against VDD (`tb/model_ota.spice`) |
+| noise | `.noise` of the OTA and of the core loop, printed as an estimate (`tb/model_ota.spice`, `tb/model_core_noise.spice`) |
+
+The model calibrates afresh at 27 C and at each temperature, draws 200 samples with a fixed seed, and prints `mismatch_error_c`. At tt it also runs `tb/temp_error.spice` at -20 and 105 C and prints `agreement_c`, the model's nominal error against the transistors'. It prints, beside the rows, the error with the 27 C code held while the die heats to 105 C. `model/offsets.py` holds the offset extraction, tested in `tests/test_model_offsets.py`, and `model/plots.py` draws the datasheet's plots from a signoff run (`make plots RUN='name of the run'`, which needs matplotlib).
+
+## Calibration logic
+
+`tb/logic/weaktherm_cal_tb.sv` is a self-checking bench of `rtl/weaktherm_cal.sv` around a behavioural OTA and latch. It sweeps 645 input offsets across and beyond the trim range at three step sizes, so that every code from 0 to 63 is reached, restarts the sequence by EN, RDY or both at every clock edge of it, and checks every output cycle by cycle, including DONE on exactly the 26th rising edge after the reset's release. `tb/logic/weaktherm_cal_reset_tb.sv` starts four copies from unknown states in Icarus and counts unknown outputs after reset. `tb/flow/run.sh` takes the logic through the stock OpenROAD-flow-scripts flow on sg13g2_stdcell with both the slow and the fast Liberty, then times the routed design at each corner alone with a 5 % derate. Both run as command benches with no corner (`logic`, `flow`), and `make logic` and `make flow` run them into `build/`.
+
 ## Results
 
 The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ran it on a clean clone of commit 584404f on 2026-12-25 (verdict SIGNOFF OPEN, 1602 s for the whole of CI on 8 cores). Worst means the worst value over the row's corners, temperatures and samples. The last column says whether the core in that bench is the extraction of the drawn core or whether the bench has no core in it and runs its blocks from their schematics; every block other than the core is a schematic everywhere. Rows marked own row are the project's rows beside the specification's.
@@ -107,7 +127,7 @@ The model, logic bench, reset test and flow rows are not built yet and stand in 
 
 ## Setting up and running
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator 5, KLayout's Python module and Magic, Python 3 with NumPy, pytest and gdstk, and `signoff`, the project's sign-off command. `$PYTHON_EXE` names the Python that has the klayout module, and gdstk is installed into it as well. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout's Python module and Magic, Python 3 with NumPy, pytest and gdstk (matplotlib only for the plots), and `signoff`, the project's sign-off command. `$PYTHON_EXE` names the Python that has the klayout module, and gdstk is installed into it as well. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 On a fresh machine, the main job builds the logic model for d_cosim and runs the power-up bench once at typical, printing its figures (about a minute of one core with the extracted core):
 
@@ -123,13 +143,15 @@ CI runs `.ci/run` (also `make check`). It installs pytest, NumPy and gdstk, runs
 |---|---|
 | `make sim BENCH=psrr CORNER=slow` | one bench at one corner |
 | `make layout`, `make rules`, `make layout-plot` | the core's GDS, the two rule measurements, the layout plot |
+| `make logic`, `make flow` | the logic bench and reset test, the OpenROAD flow (in `build/logic`, `build/flow`) |
+| `make plots RUN='...'` | the datasheet's plots from `build/signoff/weaktherm` (or `SIGNOFF_RUN=folder`) |
 | `make signoff` | both sign-off runs |
 | `make crossings` | the block benches at the crossings of the ranges, outside CI (`doc/crossings.md`) |
 | `make clean` | removes `build/` |
 
 ## Status
 
-`signoff/pending` lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet (under keys with no colon). `.ci/run` prints it after the sign-off run. The main open items are:
+`signoff/pending` lists every row that is not met yet, with its figure and reason, including the misses at the crossings of the ranges as rows of that configuration (`crossings:spec:ROW`). `.ci/run` prints it after the sign-off run. The main open items are:
 
 - Supply rejection at 1 MHz is 30.4 dB at the fast corner against 40 dB (`psrr_1mhz`), with ten attempts in the design note on supply rejection; at tt and slow the bench finds no operating point, as below.
 - The loop's phase margin is measured at five of nine points (80 to 97 degrees). At tt, -20 and 27 C and slow, -20 and 27 C gmin stepping reaches no DC operating point of the run state, and the bench stops there rather than measure a wrong state (design note on the run-state operating point).
@@ -137,10 +159,12 @@ CI runs `.ci/run` (also `make check`). It installs pytest, NumPy and gdstk, runs
 - The mirror offset sigma of the extracted core is 364 uV against 350 uV.
 - Power-up cases whose search runs while the supply is below about 0.96 V end one code off at the fast corner, since ready has no supply level detector.
 - Four rows are missed at one crossing of the ranges each (`doc/crossings.md`). At slow with low-sheet passives (ss, 1.08 V, -20 C, bcs) the loop does not settle but oscillates near 3 MHz (design note on the loop oscillating at slow with low-sheet passives).
-- The error model, the logic bench and flow, the last two planted faults and the datasheet are not built yet.
+- The `.noise` estimate of the OTA is about 88 uV rms at its input from 10 Hz to 1 MHz against a budget of 20 uV, and white across the band, so comparator decisions near a code boundary will be random in silicon (design note on the noise estimate). No row holds noise, and the noiseless transient benches cannot show it.
+- The error model's mismatch error is within its ±3 C row but not within the ±1.5 C stretch row.
 
 ## Documents
 
+- Datasheet (`doc/datasheet.md`): pins, power-up, the one-point correction, the ADC's track time and the electrical table.
 - Design review (in `doc/`): the reviews of the plan and of the changes made while it was built.
 - Design notes (in `doc/notes/`): one note for each design failure met, with its cause and fix.
 
@@ -150,9 +174,9 @@ CI runs `.ci/run` (also `make check`). It installs pytest, NumPy and gdstk, runs
 |---|---|
 | `spice/` | One subcircuit a file, and the top level |
 | `rtl/` | The calibration logic and its d_cosim wrapper |
-| `tb/` | ngspice benches |
-| `model/` | gm/ID tables and their generator (`model/gmid.py`, output in `model/gmid/`) |
+| `tb/` | ngspice benches, the model's decks, the logic bench (`tb/logic/`) and the flow script (`tb/flow/`) |
+| `model/` | The error model and its bench, the datasheet plots, and the gm/ID tables with their generator (`model/gmid.py`, output in `model/gmid/`) |
 | `signoff/` | Configuration, the copy of the locked limits and the pending list |
 | `layout/` | The core's layout script, the rule measurements and the plot |
-| `tests/` | Tests of the project's measurement decks and layout rules, their cases, and the planted faults |
-| `doc/` | Design review, crossings, design notes and the layout plot |
+| `tests/` | Tests of the project's measurement code, decks and layout rules, their cases, and the planted faults |
+| `doc/` | Datasheet and its plots, design review, crossings, design notes and the layout plot |

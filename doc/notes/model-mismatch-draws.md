@@ -10,4 +10,4 @@ Three cores in one deck, six seeds, pair difference at 27 C against the nominal 
 
 ## Fix
 
-The bench draws one core at a time. Its mismatch deck holds a single core, and the control block sets the seed with `setseed` and reads the deck again with `mc_source` for each of twelve seeds. The header carries no seed of its own, because an `.option seed` in the deck would restore the same draw on every pass. The OTA's offset is drawn the same way. At tt the pair offset sigma is now 352 uV, and the twelve passes take about 20 s, less than the twelve cores in one deck did.
+The bench draws one core at a time. Its mismatch deck holds a single core, and the control block sets the seed with `setseed` and reads the deck again with `mc_source` for each of thirty seeds. The header carries no seed of its own, because an `.option seed` in the deck would restore the same draw on every pass. The OTA's offset is drawn the same way. With twelve seeds the pair offset sigma at tt was 352 uV, and the twelve passes took about 20 s, less than the twelve cores in one deck did. Twelve draws leave the sigma itself uncertain by about 20 %, and a trial with the mirror drawn at 2 um, which leaves the DTMOS units as they were, moved the pair's sigma from 352 to 211 uV, so the bench now draws thirty seeds.
