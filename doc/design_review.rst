@@ -34,7 +34,8 @@ First review
      - Temperature error under mismatch at 105 C. Mirror threshold mismatch in weak inversion acts as a constant
        offset in series with the DTMOS difference, not as a gain, and at 20 um² per device its 3-sigma is 4.2 C.
      - Mirror budgeted as an offset. The mirror device is 200 um² (20/5 um) for the first cut.
-     - Core mismatch run and the model's offset spread, not built yet (listed in ``signoff/pending``).
+     - ``core_mismatch`` rows ``core_pair_offset_sigma`` and ``core_mirror_offset_sigma``, and the ``model`` bench's
+       offset spreads from thirty draws of the extracted core (row ``temperature_error_mismatch``).
    * - DR3
      - high
      - Uncorrected output and temperature error at the fast corner, 105 C. At an inversion coefficient of 0.1 the
@@ -62,7 +63,7 @@ First review
      - medium
      - Residual offset near the 31 to 32 carry with 1 um² unit cells.
      - Unit cells sized for a sigma of 3.1% or less, repeated as instances.
-     - ``dac`` bench. The DAC mismatch run is not built yet.
+     - ``dac`` row ``trim_carry_step`` over 20 samples at tt and fast.
    * - DR8
      - low
      - Output settling at the slow corner. The output time constant is about 1 us with the 2 pF sampler.
@@ -96,7 +97,8 @@ Review of the third revision
      - The logic sets OTA_RST from a rising-edge register and clears it from a falling-edge copy
        (``ota_rst = hold_set & ~hold_clear``), so it is high for exactly the first half cycle. STROBE is a falling-edge
        register 1.5 us after the code. Two cycles a bit are kept.
-     - ``powerup`` and ``powerup_cases`` at every corner. The logic bench is not built yet.
+     - ``powerup`` and ``powerup_cases`` at every corner, and the ``logic`` bench, which checks the edge of every
+       OTA_RST and STROBE pulse (row ``logic_bench``).
    * - R3
      - medium
      - The headroom replica trips just below 1.08 V at the slow corner, -20 C, without hysteresis, so a 30 mV dip of
@@ -273,8 +275,8 @@ faults (DR9 to DR13). The last column names the bench and the figure that now co
      - medium
      - The trim found at a cool power-up and kept while the die heats to 105 C reads -1.03 to +2.08 C away from a
        fresh power-up on eight typical seeds, because the step follows kT/q and the pair's mismatch does not.
-     - Beyond the rows. The error model is to print this error over its samples, and the datasheet is to state it.
-     - Not covered yet: the model and the datasheet are not built (``signoff/pending``).
+     - Beyond the rows. The error model prints this error over its 200 samples, and the datasheet states it.
+     - ``model`` bench, figures ``held_trim_error_c`` and ``held_trim_shift_c`` (gate nothing).
    * - DR9
      - high
      - 1 pF from VG to VDD cut the phase margin at fast, 27 C from 46 to 41 degrees and made the rejection worse,
@@ -337,13 +339,15 @@ changes, ran small decks of single devices and small cells, and reported the fau
        about 0.23 C of sigma at fast and 105 C.
      - The core mismatch run reads the pair's error at 105 C with the twins in place, so the pair offset spread
        includes them at typical. The error model is to take the twin term from that run.
-     - ``core_mismatch`` row ``core_pair_offset_sigma``. The model is not built yet.
+     - ``core_mismatch`` row ``core_pair_offset_sigma``, and the ``model`` bench, whose pair offsets come from
+       draws of the extracted core with its twins.
    * - RB3
      - medium
      - The model's equation holds only the unit's drain term, so it cannot agree with the transistors once the
        twins are in (1.65 C apart at tt and 105 C).
-     - The model is to carry the twins' current law, taken from the ``pair`` bench at each corner.
-     - ``model_agreement``, not built yet (``signoff/pending``).
+     - The model takes its curvature from the closed core loop with the twins in place at each corner, rather than
+       from the unit's equation.
+     - ``model`` row ``model_agreement`` at tt.
    * - RB4
      - medium
      - With the sampler idle until DONE, OUT is pulled by the sampler's charge when it first tracks, and takes

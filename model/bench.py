@@ -3,6 +3,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -200,6 +201,14 @@ def main():
     start = time.process_time()
     bench = Bench()
 
+    # TRANSISTORS
+    # The two power-ups at tt run beside the block simulations, each ngspice on one thread, so that the bench takes
+    # about as long as one power-up and not three.
+    transistor_runs = {}
+    if bench.corner == "tt":
+        pool = ThreadPoolExecutor(max_workers=len(AGREEMENT_TEMPS))
+        transistor_runs = {t: pool.submit(bench.transistor_error, t) for t in AGREEMENT_TEMPS}
+
     # BLOCK SIMULATIONS
     nominal = bench.core()
     mismatch = bench.core_mismatch(nominal)
@@ -311,7 +320,7 @@ def main():
 
     # AGREEMENT WITH THE TRANSISTORS
     if bench.corner == "tt":
-        transistors = {t: bench.transistor_error(t) for t in AGREEMENT_TEMPS}
+        transistors = {t: run.result() for t, run in transistor_runs.items()}
         for t in AGREEMENT_TEMPS:
             show(f"transistor_error_{name(t)}_c".replace("-", "m"), transistors[t])
         distance, where = offsets.worst_distance({t: nominal_error[t] for t in AGREEMENT_TEMPS}, transistors)

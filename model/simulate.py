@@ -101,7 +101,7 @@ def assemble(title, header, netlist, body):
 
 
 # RUNS
-def run_deck(folder, text, timeout=1800):
+def run_deck(folder, text):
     """Runs one deck with ngspice on one thread in its own folder and returns its log; any failure raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -111,11 +111,7 @@ def run_deck(folder, text, timeout=1800):
     with open(folder / ".spiceinit", "a") as handle:
         handle.write("set num_threads=1\n")
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment, timeout=timeout)
-    except subprocess.TimeoutExpired as expired:
-        raise SimulationError(f"{folder / 'run.sp'} ran past {timeout} s") from expired
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0:
