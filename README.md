@@ -83,7 +83,7 @@ The model calibrates afresh at 27 C and at each temperature, draws 200 samples w
 
 ## Results
 
-The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ran it on a clean clone of commit 584404f on 2026-12-25 (verdict SIGNOFF OPEN, 1602 s for the whole of CI on 8 cores). Worst means the worst value over the row's corners, temperatures and samples. The last column says whether the core in that bench is the extraction of the drawn core or whether the bench has no core in it and runs its blocks from their schematics; every block other than the core is a schematic everywhere. Rows marked own row are the project's rows beside the specification's.
+The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ran it on a clean clone of commit c50d7f6 on 2026-12-25 (verdict SIGNOFF OPEN; the whole of CI took 1850 s on 8 cores, and the next commit runs the model's two transistor power-ups side by side to shorten it). Worst means the worst value over the row's corners, temperatures and samples. The last column says whether the core in that bench is the extraction of the drawn core, whether the bench has no core in it and runs its blocks from their schematics, or whether the figure comes from the error model or the logic; every block other than the core is a schematic everywhere. Rows marked own row are the project's rows beside the specification's.
 
 | Row | Limit | Worst | Status | Core |
 |---|---|---|---|---|
@@ -95,6 +95,14 @@ The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ra
 | Supply rejection at 1 MHz (`psrr_1mhz`) | ≥ 40 dB | 30.36 dB, fast (tt and slow: no operating point) | missed | extracted core |
 | Supply current, typical (`supply_current`) | ≤ 25 uA | 21.21 uA, tt | met | extracted core |
 | Output at typical, 27 C (`output_typical`) | 0.51 to 0.57 V | 0.5406 V, tt | met | extracted core |
+| Temperature error under mismatch, 200 samples (`temperature_error_mismatch`) | ±3 C | -2.128 C, tt | met | model |
+| Same, stretch (`temperature_error_mismatch_stretch`) | ±1.5 C | -2.128 C, tt | missed (stretch) | model |
+| Model against transistors at tt (`model_agreement`) | ≤ 0.3 C | 0.0093 C | met | model and extracted core |
+| Logic bench failures (`logic_bench`) | 0 | 0 | met | RTL |
+| Unknown outputs after reset (`logic_reset`) | 0 | 0 | met | RTL |
+| Flow violations (`flow_violations`) | 0 | 0 | met | routed logic |
+| Setup slack, slow and fast, 5 % derate (`flow_setup_slack`) | ≥ 0 ns | 48.38 ns | met | routed logic |
+| Hold slack, slow and fast, 5 % derate (`flow_hold_slack`) | ≥ 0 ns | 0.129 ns, fast | met | routed logic |
 | Uncorrected reading (`output_ptat`) | ±10 C | 5.798 C, fast | met | extracted core |
 | Trim step, smallest (`trim_step_min`) | ≥ 105 uV | 108.3 uV, slow -20 C | met | schematic |
 | Trim step, largest (`trim_step_max`) | ≤ 180 uV | 179.3 uV, fast 105 C | met | schematic |
@@ -122,8 +130,9 @@ The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ra
 | Planted +2.5 mV, code shift (own row) (`planted_offset_code_shift_up`) | 13 to 24 codes | 23 codes, slow +2.5 mV planted | met | extracted core |
 | Planted -2.5 mV, code shift (own row) (`planted_offset_code_shift_down`) | -24 to -13 codes | -22 codes, slow -2.5 mV planted | met | extracted core |
 | Calibration time of the slow mismatch samples, sample 16 among them (own row) (`slow_sample16_calibrates`) | ≤ 40 us | 33.5 us, slow, sample 7 | met | extracted core |
+| ADC track time to 90 uV from 0 V or VDD (own row) (`adc_track_time`) | ≤ 10 us | 9.024 us, slow 105 C | met | resistors schematic, output leg as a source |
 
-The model, logic bench, reset test and flow rows are not built yet and stand in the pending list. On the core alone, `signoff run signoff/core.toml` in the same CI run gave SIGNOFF PASS: DRC clean, LVS matching 24 devices and 8 ports, the output leg's current at 0.9375 of leg A's at all three corners (row `out_leg_ratio`, 0.933 to 0.942), and the planted layout fault caught at 0.875. In the whole sensor's run the planted circuit fault (the start-up switch drawn at minimum length) was caught by `loop_start_leakage` at 2.01 nA, fast, 105 C.
+At every corner the model's sigmas at tt are 286 uV for the DTMOS pair, 328 uV for the mirror and 614 uV for the OTA before trim, over thirty draws each. On the core alone, `signoff run signoff/core.toml` in the same CI run gave SIGNOFF PASS: DRC clean, LVS matching 24 devices and 8 ports, the output leg's current at 0.9375 of leg A's at all three corners (row `out_leg_ratio`, 0.933 to 0.942), and the planted layout fault caught at 0.875. In the whole sensor's run the three planted faults were caught: the start-up switch drawn at minimum length by `loop_start_leakage` (2.01 nA, fast, 105 C), RDY left out of the logic's reset by `logic_bench`, and the mirror drawn at 1.5 um instead of 5 um by `temperature_error_mismatch` at every corner.
 
 ## Setting up and running
 

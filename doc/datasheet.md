@@ -1,0 +1,114 @@
+# weaktherm datasheet
+
+weaktherm is an on-die temperature sensor for IHP SG13G2. It runs from the 1.08 to 1.32 V core rail and gives a ground-referred voltage proportional to absolute temperature, about 0.54 V at 27 C with a slope of 1.79 mV/C, to the chip's housekeeping ADC. Two DTMOS diodes, one unit and eight units, carry equal currents from a cascoded PMOS mirror, and an OTA forces their difference, (kT/q) ln 8, across an rppd resistor. A third mirror leg drives the same current into ten such resistors, so OUT is 10 (kT/q) ln 8. The OTA's offset is trimmed at every power-up by a 6-bit current DAC, searched by an on-chip state machine that reads a StrongARM latch, and DONE rises once OUT is valid.
+
+The ratio of the resistors and of the mirror legs sets the gain, and the firmware's one-point correction removes the gain error. What remains after correction is any constant offset in series with the DTMOS difference: the trim residual, the DTMOS and mirror threshold mismatch, and the small curvature of the DTMOS difference.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V core rail |
+| VSS | supply | ground |
+| EN | input | enable, active high; may be tied to VDD |
+| CLK | input | 1 MHz calibration clock |
+| OUT | analog output | PTAT voltage for the ADC, about 269 kOhm source resistance with about 1 pF on chip |
+| DONE | output | high once calibration has finished and OUT has settled |
+
+## Power-up and calibration
+
+The sensor calibrates by itself after every power-up, and after every fall of EN or of its internal ready signal (RDY), which watches the bias current and the OTA's headroom. No register needs to be written.
+
+| Step | 1 MHz cycles | What happens |
+|---|---|---|
+| Reset | while EN or RDY is low | the mirror runs from the reference, both OTA inputs are tied to the unit DTMOS node |
+| Synchronise and wait | 2 + 4 | RDY is synchronised to CLK and the DAC reference settles |
+| Search | 12 | six bits, MSB first, two cycles each |
+| Hand-over | 0.5 | the OTA takes over the mirror gates, the divider and the latch clock stop |
+| Settle | 8 | DONE rises |
+
+DONE rises 32.5 us after the supply and EN are valid at the slow corner (29.5 us at typical, 28.5 us at fast). The ADC should not sample OUT before DONE is high. If EN or RDY falls during the sequence, it restarts from reset.
+
+## Reading the temperature
+
+The firmware stores V(27 C), one ADC reading of OUT taken at a known 27 C (300.15 K) at test, and converts every later reading V with
+
+T = 300.15 K · V / V(27 C)
+
+The same ADC and reference are used for both readings, so the ADC's gain error cancels as well.
+
+For example, with V(27 C) = 0.5406 V stored at test and a later reading of 0.6790 V, T = 300.15 K × 0.6790 / 0.5406 = 376.99 K, that is 103.84 C.
+
+The uncorrected output, with the nominal slope of 1.792 mV/K and no stored value, reads within ±10 C.
+
+## ADC track time
+
+OUT has a source resistance of about 269 kOhm, so the ADC's sampler must track long enough for the charge that it shares with OUT to settle. With the 2 pF sampler left at any level between 0 V and VDD, OUT and the sampler settle to within 90 uV (0.05 C) of their final value in at most 9.0 us at the slow corner (7.4 us at typical, 6.1 us at fast), simulated at -20 and 105 C from both ends. The ADC must track OUT for at least 10 us.
+
+## Electrical characteristics
+
+The figures come from `signoff run signoff/weaktherm.toml` in the CI run of commit c50d7f6 on 2026-12-25 (verdict SIGNOFF OPEN). Each is the worst over the corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 105 C; with the passives at their matching corners), the temperatures and the samples that the row names. The source column says what was simulated: the whole circuit or a block with the drawn core extracted, blocks from their schematics with no core in them, or the error model, whose parameters come from block simulations of the extracted core at each corner. Every block other than the core is simulated from its schematic.
+
+| Parameter | Conditions | Figure | Limit | Source |
+|---|---|---|---|---|
+| Output at 27 C | tt | 0.5406 V | 0.51 to 0.57 V | extracted core |
+| Slope at 27 C | tt, slow, fast (model) | 1.802, 1.787, 1.820 mV/C | | model |
+| Uncorrected reading against 10 (kT/q) ln 8 | every corner | +5.80 C, fast | ±10 C | extracted core |
+| Temperature error after one-point correction | -20 and 105 C, every corner | +0.47 C, fast 105 C | ±1.5 C | extracted core |
+| Temperature error after one-point correction | 85 C, fast | +1.20 C | ±1.5 C | extracted core |
+| Temperature error under mismatch | 200 samples, -20 to 105 C, every corner | -2.13 to +1.91 C (sigma 0.55 C at tt) | ±3 C | model |
+| Model against transistors | tt, -20 and 105 C | 0.009 C | 0.3 C | model and extracted core |
+| Residual offset after trim | 20 mismatch samples, every corner | 99.5 uV, slow | ±150 uV | extracted core |
+| Calibration time, supply and EN valid to DONE | every corner | 32.5 us, slow | 40 us | extracted core |
+| Output shift, 1.08 to 1.32 V | every corner | 0.30 C, fast | 0.5 C | extracted core |
+| Supply rejection at 1 MHz | sampler switch open | 30.4 dB, fast; tt and slow not measured | 40 dB | extracted core |
+| Supply current after calibration | tt, 27 C | 21.2 uA | 25 uA | extracted core |
+| Trim step | every corner, -20 and 105 C | 108.3 to 179.3 uV | 105 to 180 uV | schematic |
+| Trim range on each side of zero | every corner, -20 and 105 C | 3.32 mV, slow -20 C | 3.3 mV | schematic |
+| Reference start-up | 1 us and 100 us supply ramps | 3.98 us, slow | 10 us | extracted core |
+| Loop start-up from zero current | every corner, -20 and 105 C | 15.4 us, slow -20 C | 20 us | extracted core |
+| Loop phase margin | fast at -20, 27 and 105 C; tt and slow at 105 C | 80.2 degrees; tt and slow at -20 and 27 C not measured | 45 degrees | extracted core |
+| ADC track time to 0.05 C | 2 pF sampler from 0 V or VDD | 9.02 us, slow 105 C | 10 us | schematic (resistors, output leg as a source) |
+| Output noise, estimate | 10 Hz to 10 MHz | 0.88 to 1.04 mV rms (0.48 to 0.58 C) | | model (`.noise`) |
+| Calibration logic | self-checking bench, reset test in Icarus | 0 failures, 0 unknown outputs | 0 | RTL |
+| Calibration logic, routed | stock OpenROAD flow, sg13g2_stdcell, 168 cells | 0 violations; setup slack +48.4 ns, hold slack +0.13 ns at slow and fast with a 5 % derate | 0, 0 ns, 0 ns | routed logic |
+
+The noise figure is an estimate from ngspice's `.noise` at the operating point, since ngspice has no periodic noise analysis, and it is not part of the error under mismatch. The OTA's share is white up to about 1 MHz (most of it lies between 100 kHz and 1 MHz), so an ADC that averages several readings sees less.
+
+## Rows not met
+
+These rows of the specification, and rows that the design added, are not met in that run. They stand in the project's pending list.
+
+| Row | Figure | Limit |
+|---|---|---|
+| Supply rejection at 1 MHz | 30.4 dB at fast, 105 C, with the sampler switch open (37.4 dB closed); at tt and slow the bench finds no operating point of the regulated loop, so there is no figure | 40 dB |
+| Supply rejection at 10 MHz (stretch) | 26.0 dB at fast; tt and slow not measured | 30 dB |
+| Loop phase margin | not measured at tt and slow at -20 and 27 C, for the same reason; 80.2 to 96.6 degrees at the five points measured | 45 degrees |
+| Temperature error under mismatch (stretch) | -2.13 to +1.91 C | ±1.5 C |
+| DTMOS pair alone, one-point error (own row) | +0.65 C at fast, 85 C | ±0.3 C |
+| Mirror offset sigma of the extracted core (own row) | 364 uV | 350 uV |
+| Residual with EN tied and a 100 us supply ramp (own row) | 244 uV at fast | ±150 uV |
+| Residual with a planted offset of -2.5 mV and a 100 us ramp (own row) | 412 uV at fast | ±150 uV |
+| Residual after a dip of VDD to 0.8 V during the search (own row) | 244 uV at fast | ±150 uV |
+
+The last three come from a search that runs while the supply is between 0.8 and 0.96 V. The sensor has no supply level detector that would hold or restart the search, so EN should rise only once VDD is within its range. With EN tied to VDD, a supply that ramps in 1 us is met at every corner, and after a slow ramp the sensor should be re-enabled once VDD has settled.
+
+Outside the locked corners, at the crossings of the ranges, the loop does not settle at ss, 1.08 V, -20 C with low-sheet passives (it oscillates near 3 MHz), the OTA's input pair has 0.140 V of headroom and the trim step reaches 183.6 uV at ff, 1.32 V, 105 C with high-sheet passives, and the comparator needs 100 uV of overdrive at ff, 1.08 V, 105 C.
+
+## Trim held while the die heats
+
+The trim code is searched at the temperature of each power-up and then kept. In the accelerator the die usually powers up cool and then heats, and the DAC step follows kT/q while the input pair's threshold mismatch does not, so a code far from mid-scale moves the residual offset as the die heats. The error model prints this case over its 200 samples. With the code found at a 27 C power-up kept at 105 C, the error after one-point correction spans -3.31 to +2.50 C at tt (-2.80 to +2.93 C at slow, -3.13 to +3.05 C at fast), and it lies up to 2.7 to 2.8 C away from the error after a fresh power-up at 105 C. The firmware can avoid it by pulsing EN low once the die is at its working temperature, which repeats the search, and reading OUT again once DONE is high.
+
+## Plots
+
+The plots are made by `model/plots.py` (`make plots`) from the run folders of the same CI run of c50d7f6, whose name is printed in each plot's corner. The model curves are nominal, from the model's block simulations at each corner; the points are the whole circuit on transistors. Supply rejection is shown at fast alone, the only corner where the bench finds the operating point.
+
+![Output against temperature](plot_output.png)
+
+![Error after one-point correction](plot_error.png)
+
+![Error under mismatch, 200 model samples](plot_histogram.png)
+
+![Supply rejection against frequency](plot_rejection.png)
+
+![Core layout](layout_core.png)
