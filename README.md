@@ -83,7 +83,7 @@ The model calibrates afresh at 27 C and at each temperature, draws 200 samples w
 
 ## Results
 
-The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ran it on a clean clone of commit c50d7f6 on 2026-12-25 (verdict SIGNOFF OPEN; the whole of CI took 1850 s on 8 cores, and the next commit runs the model's two transistor power-ups side by side to shorten it). Worst means the worst value over the row's corners, temperatures and samples. The last column says whether the core in that bench is the extraction of the drawn core, whether the bench has no core in it and runs its blocks from their schematics, or whether the figure comes from the error model or the logic; every block other than the core is a schematic everywhere. Rows marked own row are the project's rows beside the specification's.
+The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ran it on a clean clone of commit c50d7f6 on 2026-12-25 (verdict SIGNOFF OPEN; the whole of CI took 1850 s on 8 cores). The CI run of c324103, whose model bench runs its two transistor power-ups side by side, gave the same table to the last digit and took 1773 s. Worst means the worst value over the row's corners, temperatures and samples. The last column says whether the core in that bench is the extraction of the drawn core, whether the bench has no core in it and runs its blocks from their schematics, or whether the figure comes from the error model or the logic; every block other than the core is a schematic everywhere. Rows marked own row are the project's rows beside the specification's.
 
 | Row | Limit | Worst | Status | Core |
 |---|---|---|---|---|
