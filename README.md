@@ -168,7 +168,7 @@ CI runs `.ci/run` (also `make check`). It installs pytest, NumPy and gdstk, runs
 - The mirror offset sigma of the extracted core is 364 uV against 350 uV.
 - Power-up cases whose search runs while the supply is below about 0.96 V end one code off at the fast corner, since ready has no supply level detector.
 - Four rows are missed at one crossing of the ranges each (`doc/crossings.md`). At slow with low-sheet passives (ss, 1.08 V, -20 C, bcs) the loop does not settle but oscillates near 3 MHz (design note on the loop oscillating at slow with low-sheet passives).
-- The `.noise` estimate of the OTA is about 88 uV rms at its input from 10 Hz to 1 MHz against a budget of 20 uV, and white across the band, so comparator decisions near a code boundary will be random in silicon (design note on the noise estimate). No row holds noise, and the noiseless transient benches cannot show it.
+- The `.noise` estimate of the OTA is about 88 uV rms at its input from 10 Hz to 1 MHz against a budget of 20 uV, and white across the band. It is taken in the run state, so comparator decisions near a code boundary are likely to be random in silicon, though the calibration state was not analysed (design note on the noise estimate). No row holds noise, and the noiseless transient benches cannot show it.
 - The error model's mismatch error is within its ±3 C row but not within the ±1.5 C stretch row.
 
 ## Documents

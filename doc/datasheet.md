@@ -69,7 +69,7 @@ The figures come from `signoff run signoff/weaktherm.toml` in the CI run of comm
 | Loop start-up from zero current | every corner, -20 and 105 C | 15.4 us, slow -20 C | 20 us | extracted core |
 | Loop phase margin | fast at -20, 27 and 105 C; tt and slow at 105 C | 80.2 degrees; tt and slow at -20 and 27 C not measured | 45 degrees | extracted core |
 | ADC track time to 0.05 C | 2 pF sampler from 0 V or VDD | 9.02 us, slow 105 C | 10 us | schematic (resistors, output leg as a source) |
-| Output noise, estimate | 10 Hz to 10 MHz | 0.88 to 1.04 mV rms (0.48 to 0.58 C) | | model (`.noise`) |
+| Output noise, estimate | OTA 10 Hz to 1 MHz at the corner's temperature, core loop 10 Hz to 10 MHz at 27 C | 0.88 to 1.04 mV rms (0.48 to 0.58 C) | | model (`.noise`) |
 | Calibration logic | self-checking bench, reset test in Icarus | 0 failures, 0 unknown outputs | 0 | RTL |
 | Calibration logic, routed | stock OpenROAD flow, sg13g2_stdcell, 168 cells | 0 violations; setup slack +48.4 ns, hold slack +0.13 ns at slow and fast with a 5 % derate | 0, 0 ns, 0 ns | routed logic |
 
