@@ -4,9 +4,21 @@ CONFIG := signoff/weaktherm.toml
 CORNER ?= tt
 SIGNOFF_RUN ?= build/signoff/weaktherm
 
-.PHONY: all cosim layout rules layout-plot gmid plots powerup sim crossings test signoff pending check clean
+.PHONY: all deps cosim layout rules layout-plot gmid plots powerup sim crossings test signoff pending check clean
 
 all: cosim layout
+
+# PYTHON PACKAGES
+# The tests and the model import NumPy and pytest, and the layout script gdstk, which goes into the Python that has
+# the klayout module as well. The stamp keeps a second make from asking the registry again.
+deps: build/deps.stamp
+
+build/deps.stamp:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
+	$(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check gdstk
+	$(PYTHON_EXE) -c "import klayout.db, gdstk"
+	mkdir -p build
+	touch $@
 
 # LOGIC FOR D_COSIM
 cosim: build/weaktherm_cal_cosim.so
@@ -22,7 +34,7 @@ build/weaktherm_cal_cosim.so: rtl/weaktherm_cal.sv rtl/weaktherm_cal_cosim.v
 # CORE LAYOUT
 layout: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py spice/core.spice
+build/gds/core.gds: layout/core.py spice/core.spice | build/deps.stamp
 	$(PYTHON_EXE) layout/core.py
 
 rules: layout
@@ -42,10 +54,10 @@ plots:
 	$(PYTHON) model/plots.py --run $(SIGNOFF_RUN) --label "$(RUN)" --out doc
 
 # MAIN JOB AND SINGLE BENCHES
-powerup: cosim
+powerup: cosim layout
 	signoff sim $(CONFIG) powerup --corner $(CORNER) --samples 0
 
-sim: cosim
+sim: cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CALIBRATION LOGIC
@@ -61,7 +73,7 @@ flow:
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 # Each block's shortest bench at each crossing of tb/crossings.toml, at that crossing's own temperature. The corners
 # run side by side, one core each. Logs are kept in build/crossings, and doc/crossings.md records their results.
-CROSS_BENCHES := startup ready pair ota dac latch loop_startup comparator
+CROSS_BENCHES := startup ready pair ota dac latch loop_startup stability powerup comparator
 CROSS_POINTS := slow:-20 fast_low:105 slow_hot_high:105 slow_bcs:-20 fast_wcs:105
 
 crossings: cosim layout
@@ -78,7 +90,7 @@ crossings: cosim layout
 	grep -H -v "^Not a sign-off" build/crossings/*.log
 
 # TESTS AND SIGN-OFF
-test: cosim layout
+test: deps cosim layout
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -q tests
 
 signoff: cosim layout

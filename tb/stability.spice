@@ -5,25 +5,15 @@ weaktherm loop gain and phase margin
 .param vdd=1.2
 .include $ROOT/tb/sensor_loop.spice
 
-vsupply VDD 0 {vdd}
-ven EN 0 {vdd}
+vsupply VDD 0 dc {vdd} pwl(0 0 100n {vdd})
+ven EN 0 dc {vdd} pwl(0 0 100n {vdd})
 xloop VDD 0 EN OUT VG VOTA VOTA_LOAD sensor_loop
-
-.nodeset v(VG)={vdd-0.5} v(VOTA)={vdd-0.5} v(OUT)=0.5
 .csparam vdd_c={vdd}
 
-* LOOP BROKEN AT DC
-* ngspice finds no operating point of the closed loop without its transient fallback, so the loop is opened at DC
-* only. The mirror gates are set through 1 GH from vbase plus vfine, and the OTA output reaches them through 1 F.
-* Both are transparent from 10 Hz up. The control block searches vbase until the OTA's open-loop output equals it.
-cbreak VOTA VOTA_AC 1
-lbreak VOTA_LOAD VFINE 1g
-vfine VFINE VBASE dc 0
-vbase VBASE 0 dc {vdd-0.5}
-
 * LOOP PROBE
-* A voltage and a current injection at the OTA output give the loop gain by the Middlebrook and Tian method.
-vprobe VOTA_AC VOTA_LOAD dc 0 ac 0
+* A voltage and a current injection at the OTA output give the loop gain by the Middlebrook and Tian method. The loop
+* stays closed at DC.
+vprobe VOTA VOTA_LOAD dc 0 ac 0
 iprobe 0 VOTA_LOAD dc 0 ac 0
 
 * ADC SAMPLER, SWITCH OPEN
@@ -35,125 +25,20 @@ xhold SAMPLE 0 cap_cmim w=36.5u l=36.5u
 rhold SAMPLE 0 1g
 
 .control
-save v(OUT) v(VOTA) v(VOTA_AC) v(VOTA_LOAD) i(vprobe) v(xloop.xanalog.NA) v(xloop.xanalog.NB)
+save v(VOTA) v(VOTA_LOAD) i(vprobe)
+.endc
+.include $ROOT/tb/run_state.spice
 
-* SOLVER
-* Plain Newton from the initial junction state ends in NaN even with every node set to its solution, so each
-* operating point rests on gmin stepping. Source stepping and the transient fallback are off: no point that was
-* measured ever reached them, and at slow, 27 C a sweep that did spent about a minute a point on fallback states
-* that failed the checks below. A point that gmin stepping does not reach now ends its sweep, and the search stops.
-optran 1 1 0 0 0 0
-
-* GATE LEVEL SEARCH
-* Three DC sweeps of vfine, each continued from its own first point, narrow the crossing of VOTA and VG from 2 mV
-* to 50 nV. The first covers VG from VDD - 0.8 V to VDD - 0.2 V, because a start with the mirror deep in triode
-* failed at the slow corner. The sweep limits are written as constants and the base is moved by alter, because a
-* number passed through a shell variable keeps only six digits. Each search stops one point short of the sweep's
-* end, so that a sweep with no crossing is reported as such and not as an index out of range.
-setplot new
-set search = $curplot
-let base = vdd_c - 0.5
-let found = 1
-alter vbase dc = base
-dc vfine -0.3 0.3 2m
-set sweep = $curplot
-setplot $search
-let points = 0
-let points = length({$sweep}.v(VOTA))
-if points lt 2
-  echo the gate level search found no operating point, so no loop gain is measured
-  quit 1
-end
-let start = -0.3
-let step = 2m
-let f = {$sweep}.v(VOTA) - {$sweep}.v(VOTA_LOAD)
-let i = 0
-while (i lt length(f) - 2) and (f[i + 1] * f[0] gt 0)
-  let i = i + 1
-end
-if f[i + 1] * f[0] gt 0
-  let found = 0
-end
-let base = base + start + i * step
-alter vbase dc = base
-dc vfine 0 2m 10u
-set sweep = $curplot
-setplot $search
-let points = 0
-let points = length({$sweep}.v(VOTA))
-if points lt 2
-  echo the gate level search found no operating point, so no loop gain is measured
-  quit 1
-end
-let step = 10u
-let f = {$sweep}.v(VOTA) - {$sweep}.v(VOTA_LOAD)
-let i = 0
-while (i lt length(f) - 2) and (f[i + 1] * f[0] gt 0)
-  let i = i + 1
-end
-if f[i + 1] * f[0] gt 0
-  let found = 0
-end
-let base = base + i * step
-alter vbase dc = base
-dc vfine 0 10u 50n
-set sweep = $curplot
-setplot $search
-let points = 0
-let points = length({$sweep}.v(VOTA))
-if points lt 2
-  echo the gate level search found no operating point, so no loop gain is measured
-  quit 1
-end
-let step = 50n
-let f = {$sweep}.v(VOTA) - {$sweep}.v(VOTA_LOAD)
-let i = 0
-while (i lt length(f) - 2) and (f[i + 1] * f[0] gt 0)
-  let i = i + 1
-end
-if f[i + 1] * f[0] gt 0
-  let found = 0
-end
-let base = base + (i + f[i] / (f[i] - f[i + 1])) * step
-if found eq 0
-  echo the OTA output does not cross the gate level, so no loop gain is measured
-  quit 1
-end
-alter vbase dc = base
-alter vfine dc = 0
-
-* OPERATING POINT CHECKS
-op
-let vout_op_v = v(OUT)
-let input_op_mv = (v(xloop.xanalog.NB) - v(xloop.xanalog.NA)) * 1000
-let break_mv = (v(VOTA) - v(VOTA_LOAD)) * 1000
-let vg_op_v = v(VOTA_LOAD)
-let force_error_v = v(VOTA_LOAD) - {$search}.base
-print vout_op_v input_op_mv break_mv vg_op_v force_error_v
-if vout_op_v lt 0.25
-  echo the loop settled in its zero-current state, so no loop gain is measured
-  quit 1
-end
-* A point with the OTA saturated also gives a phase margin, of the wrong circuit. In regulation NB - NA is the offset.
-if abs(input_op_mv) gt 5
-  echo the operating point is not the regulated run state, so no loop gain is measured
-  quit 1
-end
-* A DC solution holds VOTA_LOAD on the source through the inductor. The cut fallback does not.
-if (abs(break_mv) gt 10) or (abs(force_error_v) gt 1u)
-  echo the OTA output is not at the gate level, so no loop gain is measured
-  quit 1
-end
-
+.control
 * LOOP GAIN
 alter vprobe acmag=1
-ac dec 20 10 1g
+ac dec 20 0.1 1g
 set voltage_run = $curplot
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 20 10 1g
+ac dec 20 0.1 1g
 let current_gain = -i(vprobe) / (1 + i(vprobe))
-let voltage_gain = -{$voltage_run}.v(VOTA_AC) / {$voltage_run}.v(VOTA_LOAD)
+let voltage_gain = -{$voltage_run}.v(VOTA) / {$voltage_run}.v(VOTA_LOAD)
 let loop_gain = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 let loop_gain_db = db(loop_gain)
 let loop_phase_deg = 180 / pi * cph(loop_gain)
@@ -161,11 +46,14 @@ meas ac unity_hz when loop_gain_db=0 fall=1
 meas ac phase_at_unity find loop_phase_deg at=unity_hz
 let dc_gain_db = loop_gain_db[0]
 let dc_phase_deg = loop_phase_deg[0]
-if abs(dc_phase_deg) gt 45
+* The sweep starts well below the dominant pole (6 to 20 Hz), where negative feedback has a phase near zero.
+if abs(dc_phase_deg) lt 45
+else
   echo the loop gain at low frequency has the phase of positive feedback
   quit 1
 end
 let phase_margin_deg = 180 + phase_at_unity
-print dc_gain_db dc_phase_deg unity_hz phase_margin_deg
+let crossover_mhz = unity_hz / 1e6
+print dc_gain_db dc_phase_deg crossover_mhz phase_margin_deg
 .endc
 .end

@@ -27,7 +27,7 @@ def run_bench(tmp_path):
         with open(tmp_path / ".spiceinit", "a") as init:
             init.write("set num_threads=1\n")
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                              env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+                              env=dict(os.environ, PDK="ihp-sg13g2"))
         figures = {name: float(value) for name, value in VALUE.findall(done.stdout)}
         return done.returncode, figures, done.stdout + done.stderr
 

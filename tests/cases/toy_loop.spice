@@ -1,6 +1,7 @@
 * Known loop for the loop-gain measurement: T(s) = 1000 / ((1 + s/2pi 1 kHz)(1 + s/2pi 1 MHz))
-* gives a unity-gain frequency of 786 kHz and a phase margin of 51.8 degrees. The amplifier's reference of 0.7 V puts
-* the DC crossing of VOTA and the gate level at 0.699 V, inside the bench's gate search.
+* gives a unity-gain frequency of 786 kHz and a phase margin of 51.8 degrees. The amplifier's reference of 0.7 V
+* puts the closed loop's VOTA at 0.699 V. OUT, NA, NB, RDY and the start-up switch sit where a regulated loop has
+* them, so the bench's run-state checks pass.
 .subckt sensor_loop VDD VSS EN OUT VG VOTA VOTA_LOAD
 .param sign=-1
 eamp first VSS level VOTA_LOAD {-sign*1000}
@@ -13,10 +14,16 @@ cpole2 VOTA VSS 159.155p
 rload VOTA_LOAD VSS 1meg
 rvg VG VSS 1meg
 vout OUT VSS 0.5
-xanalog VSS case_analog
+rrdy RDY VDD 1k
+xanalog VDD VSS case_analog
 .ends sensor_loop
 
-.subckt case_analog VSS
+.subckt case_analog VDD VSS
 rna NA VSS 1k
-rnb NB VSS 1k
+vnb NB NA 0
+xstart VDD VSS case_start
 .ends case_analog
+
+.subckt case_start VDD VSS
+xis VSS VDD VDD VDD sg13_lv_pmos w=0.15u l=2u
+.ends case_start

@@ -2,58 +2,70 @@
 
 ## Symptom
 
-The `stability` and `psrr` benches run the sensor loop in its run state with the logic's outputs held static. At several corner and temperature points their DC operating point came out with OUT below 1 mV, the loop's zero-current state, and the benches stopped as designed without a figure. Which points failed changed with small edits elsewhere (the strength of the DAC pre-charge sink, the nodesets), so it is a matter of which solution the solver reaches, not of a missing solution. The `loop_startup` bench, a transient from VG at VDD, also stayed in the zero-current state at tt and slow. A transient at tt showed why: with no kick, VG crept down by only 6 mV/us, the rate at which the first stage's offset current charges the Miller capacitor, and OUT was still at 0.07 mV after 40 us.
+The `stability` and `psrr` benches run the sensor loop in its run state with the logic's outputs held static (`tb/sensor_loop.spice`, mid-scale trim, CAL low). The loop, the beta multiplier and `ready` each have a zero-current or latched state, and ngspice's DC operating point often landed in one of them or failed. Which points failed changed with small edits elsewhere, so it was a matter of which solution the solver reached, not of a missing solution.
 
-## Attempts
+The zero-current state itself is mended in the circuit by the loop's own start-up path (note on the loop start-up), so `loop_startup` leaves it at every corner. The solver problem stayed: plain Newton ends in NaN even with every node given a nodeset at its converged value, and gmin stepping converged at some gate levels and not at others.
 
-- Nodesets on VG, VOTA and OUT, and `noopiter`: all nine points of `stability` converged with the first pre-charge sink, and some failed again once the sink changed.
-- Nodesets on internal nodes of the harness: ngspice ignores a nodeset on a subcircuit node that is written before the instance, and accepts it after the instance, but the solution still fell into the zero-current state.
-- `gminsteps=0`, more source steps, `gmin=1e-10` and plain Newton first: no change.
-- One more DAC unit (1 nA) into NA, so that the loop has no zero-current state: the slow loop start-up still failed, and the typical point moved to a wrong state (OUT at 0.79 V). Reverted.
-- A start-up path of the loop's own (`loop_start`, see the note on the loop start-up). `loop_startup` now leaves the zero-current state at every corner and at -20, 27 and 105 C within 4.1 to 7.1 us. With it, `stability` gives 52.1, 53.1 and 54.4 degrees at tt (-20, 27, 105 C), 56.2 degrees at slow, 105 C, and 49.1, 49.4 and 50.6 degrees at fast, and no point lands in the zero-current state.
+## What was tried first
 
-## Loop broken at DC
+Up to the sign-off run of commit d26eedf both benches broke the loop at DC only (1 F from the OTA output, 1 GH from a source to the mirror gates) and searched the gate level with three continued DC sweeps, with source stepping and the transient fallback switched off. That gave five of nine phase margins and the rejection at fast alone. At tt and slow below 105 C the first or the final sweep point needed the transient fallback, and the bench stopped. These were tried on top and did not help:
 
-The closed loop with the extracted core still needs the transient fallback at tt, 27 C, although AZ now has its DC path (xoffa). The `stability` and `psrr` benches therefore break the loop at DC only:
+- the bias broken at DC as well, with its diode node swept for zero inductor current
+- the OTA output held at the gate level through 1 GH for the final point
+- nodesets on RDY and the inner nodes of `ready`
+- a first sweep starting where the nodesets put the gate, going both ways
+- scans and bisections of single forced-gate operating points
+- `gmin=1e-10`, `gminfactor=2`, `rshunt=1e9`, KLU, more source steps
 
-- The OTA output reaches the handover input through 1 F, and the mirror gates are set through 1 GH from two sources in series (`vbase` and `vfine`). Both are transparent from 10 Hz up, so the AC analyses see the closed loop.
-- The gate level is searched by three DC sweeps of `vfine` (2 mV steps over VDD - 0.8 V to VDD - 0.2 V, then 10 uV, then 50 nV steps), each continued from its first point, and a linear interpolation on the last one. A DC sweep is used in place of a bisection of single operating points because each fresh operating point costs about 5 s and fails now and then, while a continued sweep point costs about 25 ms.
-- The sweep limits are constants and the base is moved with `alter vbase dc = vector`, because a value passed through a shell variable keeps six digits and the crossing needs about 20 nV (VOTA moves 57 mV per uV of VG at tt, 27 C).
-- Each operating point rests on gmin stepping. Source stepping and the transient fallback are off (`optran 1 1 0 0 0 0`). They were first left on with the fallback cut to 1 ns, so that a point only the fallback reached was a half-charged state that failed the checks. No measured point ever reached them, and at slow, 27 C the sweep then spent about a minute on each of 18 such points (21 minutes of one core in a sign-off run); with both off, that point stops after 16 s, and the five measured points give the same margins to 0.001 degree.
+## Point from a power-up
 
-The checks after the search are OUT above 0.25 V, abs(NB - NA) below 5 mV, abs(VOTA - VG) below 10 mV, and VG within 1 uV of the source that sets it. The last holds only for a DC solution, because during the fallback the 1 GH carries no current. At tt, 27 C the search ends with VOTA - VG = -0.09 mV and NB - NA = -0.04 mV.
+The gate search and the DC break are gone. The loop is closed at DC, and the run-state point is taken from a power-up with `optran 0 0 0 20n 60u 0` before `op` and each `ac`. optran runs a 60 us transient that starts from zero with the sources at their values, so every start-up path acts as it does on silicon, and it leaves the circuit's state at 60 us as the operating point. That point is the transient's end, not a DC solution: a node behind a long time constant stays where the transient left it (the case `test_operating_point_off_the_power_up_refused` shows it).
 
-### Findings on the solver
+A transient end is only the run-state point if the loop has settled, and an oscillating loop ends anywhere. So `tb/run_state.spice`, which both benches include, first runs an ordinary transient of a power-up and refuses the point unless, over its last 10 us:
 
-- Plain Newton ends in NaN at tt, 27 C even with VG forced and every one of the 164 circuit nodes given a nodeset at its converged value. The first iteration starts the devices from their junction defaults, not from the nodesets. Taking out the latch, `ready`, the divider and `loop_start` does not change it.
-- Dynamic gmin stepping from scratch converges at most forced-VG points at tt, 27 C (23 of 23 in one scan, 43 of 45 in another). The failures are scattered and depend on the history of the run.
-- At tt, -20 C, `rshunt=1e9`, `gminfactor=2` and `klu` did not help, and source stepping alone failed at tt, 27 C as well. `gmin=1e-10` converged every point at tt, 27 C but not at -20 C, and it would load the OTA output, so it is not used.
-- Where the cut fallback stops on a time step too small, it names `xbias.pa` as the trouble node. The beta multiplier is the suspect, but it was not traced further.
+| Check | Limit |
+|---|---|
+| OUT | above 0.25 V (not the zero-current state) |
+| OUT, peak to peak | below 0.1 mV |
+| NB - NA, every sample | within ±0.2 mV |
+| Start-up kick into NA | below 0.7 nA, the leakage row's limit |
+| RDY | above 0.9 VDD |
+| op against the transient's end, OUT, NA and NB | within 0.2 mV |
+
+CAL is tied low by the harness. Each condition is written as the one that must hold, with the refusal in its `else` branch, because ngspice takes an expression that cannot be evaluated (a measure that failed, a missing vector) as false.
+
+The ordinary transient ramps VDD and EN in 100 ns from a solved zero state. A supply step with `uic` stops on a time step too small at the initial time point, while optran's own transient starts from the state its skipped iteration leaves. optran evaluates the sources' waveforms at time zero, so both ramps are made flat at VDD (`alter @vsupply[pwl]`) before the first `op`. The two power-ups differ only in the supply edge, and the agreement check shows that both end on the same point.
+
+## Why signoff's note on the transient fallback is harmless here
+
+signoff notes every run of these benches as resting on an operating point from ngspice's transient fallback, and advises treating such AC figures as unmeasured, because a fallback point may float. Here the transient is the deliberate power-up, and the checks above show for each run that the loop it ends in is settled, regulated, out of its start-up and in the run state, and that the point handed to the AC analysis agrees with it. A run that fails any of them stops without a figure.
+
+A small-signal margin cannot see a large-signal oscillation of the start-up path, so `loop_startup` stays the gate for settling, at every corner and crossing.
+
+None of the `model` decks breaks the sensor loop the same way. They close the core loop with an ideal amplifier or servo the OTA alone, so they keep their own points.
 
 ## Results
 
-`signoff sim signoff/weaktherm.toml stability --corner tt --at temp=27,105` and `--corner fast --at temp=-20,27,105` with the bench as it stands, extracted core, OTA as in the supply note's attempt 9. The other points are from `--corner tt --at temp=-20` and `--corner slow --at temp=27,105` with the same bench. The slow, -20 C point was run only with an earlier version whose first sweep started at VDD - 0.95 V, and `psrr` at slow, -20 C with the bench as it stands fails at its first point in the same way:
+`signoff sim signoff/weaktherm.toml stability --corner tt,slow,fast --samples 0` and the same for `psrr`, extracted core, on the tree of the commit that adds `tb/run_state.spice`. Every point passed the checks. Phase margin, with the crossover frequency:
 
 | Corner | -20 C | 27 C | 105 C |
 |---|---|---|---|
-| tt | not measured, fallback in the search | 84.7 deg | 86.5 deg |
-| slow | not measured, fallback in the search | not measured, fallback in the search | 96.6 deg |
-| fast | 80.2 deg | 80.8 deg | 82.4 deg |
+| tt | 83.9 deg, 0.64 MHz | 84.7 deg, 0.75 MHz | 86.5 deg, 0.99 MHz |
+| slow | 109.8 deg, 0.79 MHz | 102.4 deg, 0.63 MHz | 96.6 deg, 0.75 MHz |
+| fast | 80.2 deg, 0.98 MHz | 80.8 deg, 1.15 MHz | 82.4 deg, 1.53 MHz |
 
-Every figure in the table comes from operating points found by gmin stepping, with no transient fallback anywhere in the run. At tt, -20 C continued points of the first sweep need the fallback. At slow (1.08 V), -20 C and 27 C already the first point of the first sweep fails, and a scan of single forced-VG points at slow, 27 C converged at 0.60 V but not at 0.55 V or 0.65 V. In each case the bench stops on its checks, as intended.
+Where the old bench measured (tt and slow at 105 C, fast at all three), the margins are the same to the 0.1 degree that note printed. The run-state checks read at most 25 uV of OUT ripple (fast, 105 C), NB - NA between -112 and -12 uV, a kick of at most 0.10 nA, and at most 0.65 uV between the op and the transient's end.
 
-The figures are far above the 49 to 54 degrees of the first start-up work because the Miller capacitor has since been doubled (attempt 6 in the note on supply rejection).
+Supply rejection, switch open (closed):
 
-### Four further attempts, not kept
+| Corner | 1 MHz | 10 MHz | ε(VG) at 1 MHz | abs(1 + T) at 1 MHz |
+|---|---|---|---|---|
+| tt, 27 C | 27.2 (34.8) dB | 27.4 (34.8) dB | 0.65 % | 1.17 |
+| slow, -20 C | 25.0 (32.7) dB | 27.8 (30.9) dB | 0.60 % | 1.53 |
+| fast, 105 C | 30.4 (37.4) dB | 26.0 (34.1) dB | 0.61 % | 1.71 |
 
-- Bias broken at DC as well: the bias block's diode node VN set through 1 GH from a source, swept in 1 mV steps for zero inductor current before the gate search. A scan of single forced-VG points at slow, 27 C then converged at five of five points (against one of three without it), with the inductor carrying a few fA. In the bench the four sweeps now passed at tt, -20 C and at slow, 27 C, but the final operating point at the crossing still needed the fallback there, and also at tt, 27 C and fast, 105 C, which had passed before. Fast at -20 and 27 C and tt at 105 C gave the same margins as in the table.
-- As above, with the OTA output also held at the gate level through 1 GH for the final point and the AC runs (1 TOhm in series during the search). tt at 27 C and at -20 C both still needed the fallback at the final point.
+The rejection is now measured at every corner and missed at every corner (note on supply rejection).
 
-- RDY and the inner nodes of `ready` given nodesets at their run-state levels in the harness. Working on copies of the slow, -20 C run folder, gmin and source stepping of a single operating point at VG = VDD - 0.5 V failed with all blocks in, and converged with either `ready` or `loop_start` taken out, and with both in once RDY had its nodesets. In the bench, though, the points at tt, -20 and 27 C and slow, -20 and 27 C still failed, as did `psrr` at tt and slow.
-- The first sweep started at VG = VDD - 0.5 V, where the nodesets put it, going up and then down. At slow, -20 C a single `op` at that point converged while a `dc` sweep whose first point is the same failed gmin and source stepping, on the same deck, so the sweep's first point does not gain from the nodesets as the operating point does. Scans of fresh operating points at gate levels 20 mV apart failed gmin stepping at the second level at slow, -20 C, and at the first or second at tt, -20 C and slow, 27 C (each scan was stopped there), so a bisection of single operating points is no way round either.
+## Cost
 
-All four were taken out again, so the benches are as described above, except that each search now stops one point short of its sweep's end, so that a sweep with no crossing is reported as such. Before, it stopped on an index out of range (tt, 27 C in the second sweep). The failures at the final point move between corners from one change of the deck to the next, so they are a matter of where gmin stepping happens to land, not of a missing solution.
-
-## Status
-
-Open at tt and slow, -20 and 27 C. The zero-current state is mended in the circuit. In the sign-off run of commit 584404f `stability` finds the run-state point at five of nine points (tt and slow at 105 C, fast at all three temperatures, 80.2 to 96.6 degrees) and `psrr` at fast only. Where gmin stepping fails the benches stop instead of measuring, within a minute. The cold points need an operating point at the crossing that gmin stepping reaches every time. Breaking the bias at DC makes the sweeps pass at those points but not the final point, and ngspice starts every AC analysis from a fresh operating point, so a solution found by continuation cannot be handed to it. The ringing seen after the hand-over at slow, -20 C (about three cycles near 1.4 to 3.3 MHz) cannot be tied to a phase margin until that point is measured.
+A stability point costs about 1.8 minutes of one core (one transient, one `op` and two `ac` runs, each repeating the 60 us power-up), against about 0.5 minutes before. A `psrr` corner costs about 4.5 minutes (one transient, one `op` and four `ac` runs).
