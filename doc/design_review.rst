@@ -388,3 +388,111 @@ changes, ran small decks of single devices and small cells, and reported the fau
      - The 8/16 um sinks are limited by DIBL, with gds/ID of 0.6 to 0.8 /V at the fold level.
      - No change. The open-loop gain stays above the 80 dB target.
      - ``ota`` bench gain at every corner (88 to 97 dB).
+
+Review of the built sensor
+--------------------------
+
+With every part of the specification built, the sign-off run of commit d26eedf was read as a design review, with
+small trials of the closed loop on copies. Six repairs (RV8 to RV13) went into the plan. One reader who had no part in
+them then read them against the specification, the plan and the netlists, without simulating, and reported five
+faults (DR14 to DR18), all taken in. Rows marked not built yet are open, and their figures stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run that covers it
+   * - RV8
+     - high
+     - ``stability`` and ``psrr`` at tt and slow below 105 C. Newton, gmin and source stepping find no run-state
+       point, because the loop, the beta multiplier and ``ready`` each have a zero-current or latched state, so two
+       binding figures were never measured.
+     - Built. The gate search and the DC break are gone. The loop is closed and its point is taken from a 60 us
+       power-up by ``optran`` (``tb/run_state.spice``), checked as in DR17. All nine margins (80.2 to 109.8 degrees)
+       and the rejection at three corners are measured.
+     - ``stability`` at nine points and ``psrr`` at three corners. ``tests/test_loop_gain.py`` and
+       ``tests/test_psrr.py`` spoil each check on a known loop.
+   * - RV9
+     - high
+     - ``psrr_1mhz`` at 27.2, 25.0 and 30.4 dB at tt, slow and fast on the extracted core. VCASP follows VDD only to
+       about 21 %, the drawn core puts 21.7 fF between OUT and VDD and 79 fF between VDD and the OUT leg's source
+       node, and the mirror's gm turns VG's error into output current.
+     - Not built yet. VCASP bypassed to VDD, OUT shielded in the core, the mirror degenerated with rppd, C_OUT at the
+       track-time limit.
+     - ``psrr`` at three corners, with the row in ``signoff/pending``.
+   * - RV10
+     - high
+     - ``loop_startup`` at ss, 1.08 V, -20 C with bcs passives: OUT swings 0.29 to 0.46 V near 3.4 MHz, and the
+       whole power-up there oscillates after the hand-over (OUT 0.15 to 0.41 V, residual 2.2 mV). The Miller
+       capacitor's run switch xsm, a PMOS whose source sits one VSG below VDD, has no overdrive there (344 kOhm), so
+       the Miller branch opens. The main loop at its equilibrium has -51 degrees of margin at 5.9 MHz.
+     - Built. An NMOS beside xsm makes the switch a transmission gate (about 28 kOhm there). The margin at that
+       point is 75.9 degrees and the loop settles in 4.75 us. A 24 um PMOS also cured it but cost 3 dB of
+       rejection and put the comparator on its limit, and was not kept.
+     - ``loop_startup``, ``stability`` and ``powerup`` at all five crossings (``make crossings``, recorded in the
+       crossings document), and the power-up row ``residual_settled`` at every corner and sample.
+   * - RV11
+     - medium
+     - ``en_tied_slow_ramp_residual``, ``planted_offset_residual`` and ``search_dip_residual`` at fast: 244 to 412 uV,
+       because the search runs while VDD is 0.8 to 0.96 V.
+     - Not built yet. The failing supply is to be measured first, then either a reset path that works to about
+       0.85 V or a temperature-compensated supply condition in ``ready`` (DR16).
+     - The three ``powerup_cases`` rows, in ``signoff/pending``.
+   * - RV12
+     - high
+     - ``residual_offset`` on silicon. About 87 nV/√Hz of OTA input noise against a 131 uV LSB makes the last
+       decisions of the search random, and one wrong last decision leaves up to one LSB (169 to 185 uV at 105 C).
+       No noiseless transient shows it.
+     - Not built yet. The calibration state's noise from a servoed bench over the decision window, the largest
+       sources cut to about 40 uV rms, and a seeded noise case (DR18).
+     - None yet. The noise estimate stays in the design note on the noise estimate.
+   * - RV13
+     - medium
+     - Output noise at OUT, tt: 666 uV rms from 10 Hz to 100 MHz (0.37 C), flicker below about 10 kHz. The datasheet
+       states only the model's input-referred estimate.
+     - Not built yet. The datasheet is to state the noise at OUT from ``.noise`` at the run-state point.
+     - None yet.
+   * - DR14
+     - high
+     - ``powerup`` at slow with a degenerated mirror. The bias block's VBP replica keeps its sources on VDD, so in
+       calibration each leg runs at about 1.2 uA, the hand-over step grows to 0.2 to 0.3 V and OUT is 1 to 3 mV off
+       at DONE.
+     - Not built yet. Matched rppd in every replica of the mirror (the VBP replicas and the VCASP branch).
+     - To be covered by ``powerup``, ``powerup_cases`` (``handover_settled_at_done``) and ``calibration_time``.
+   * - DR15
+     - high
+     - ``psrr`` at fast with C_OUT raised. The 10 us track-time row allows only about 1.3 pF, and the OUT cascode's
+       drain junction to the VDD well is about 2.8 fF of the 3 fF that a shield may leave.
+     - Not built yet. C_OUT set from the ``track`` bench, the margin taken upstream, the OUT cascode in a well of its
+       own or on shared drains.
+     - To be covered by ``track`` and ``psrr`` at fast.
+   * - DR16
+     - high
+     - ``powerup`` at slow with a supply condition in ``ready``. A replica of the reset path or a VSG moves 0.25 to
+       0.4 V over temperature, so a rise point low enough for ss at -20 C lets ff at 105 C search below 0.9 V.
+     - Not built yet. The failing supply measured at both ends first, then a reset path that works to about 0.85 V or
+       a compensated level, with more than 20 mV of hysteresis.
+     - To be covered by ``ready`` at the crossings and over mismatch, and the slow ``powerup`` rows.
+   * - DR17
+     - high
+     - ``psrr`` and ``stability`` with the point from a transient. signoff notes every such point as the transient
+       fallback's, and a check at one instant passes a loop that oscillates between 0.29 and 0.46 V.
+     - Built. An ordinary transient of a power-up runs first, and the point is refused unless its last 10 us hold
+       OUT within 0.1 mV peak to peak and NB - NA within ±0.2 mV, the kick is off and RDY high, and the ``op``
+       agrees with its end within 0.2 mV on OUT, NA and NB. ``loop_startup`` stays the settling gate at every
+       crossing.
+     - The checks in ``tb/run_state.spice``, and their refusal cases in ``tests/test_loop_gain.py`` and
+       ``tests/test_psrr.py``. ``loop_startup`` at the crossings.
+   * - DR18
+     - medium
+     - A noise case at tt or at slow, -20 C cannot fail, ``.noise`` at the run-state point does not give the
+       comparator's noise, a source left on after the hand-over moves the settled residual, and 40 more power-ups
+       cost over an hour of one core.
+     - Not built yet. The noise is to be taken from a servoed calibration-state bench, the source ended at the
+       hand-over, and the cases run at fast and at slow, 105 C, with their cost stated.
+     - None yet.

@@ -12,11 +12,11 @@ The locked corners put the slow transistors with low supply and cold, and the fa
 
 ## The run
 
-`make crossings` on 2026-12-25 from 14:09 to 14:20 UTC, on the tree of the commit that adds this file, 40 runs of `signoff sim` with `--samples 0`, one core a run, five points side by side. The figures below are copied from the logs in `build/crossings`. The benches that have the core in them (`startup`, `pair`, `loop_startup` and `comparator`) simulate the core as extracted by Magic, as their run folders show; every other block is its schematic.
+`make crossings` on 2026-12-26 from 04:05 to 04:17 UTC, on the tree of the commit that adds the Miller switch's NMOS to the OTA, 50 runs of `signoff sim` with `--samples 0`, one core a run, five points side by side. The figures below are copied from the logs in `build/crossings`. The benches that have the core in them (`startup`, `pair`, `loop_startup`, `stability`, `powerup` and `comparator`) simulate the core as extracted by Magic; every other block is its schematic.
 
 ## Results
 
-Every row printed by the benches is listed, met or missed. The benches `ready` and `latch` have no row of their own here; their figures are listed beside them.
+Every row printed by the benches is listed, met or missed. The benches `ready` and `latch` have no row of their own here; their figures are listed beside them. `signoff sim` also prints `supply_current` and `output_typical` at each point, rows that the specification states at tt and 27 C only, so their misses at other points are not listed.
 
 | Bench | Row or figure | slow | fast_low | slow_hot_high | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|
@@ -28,19 +28,27 @@ Every row printed by the benches is listed, met or missed. The benches `ready` a
 | ota | ota_sink_headroom, at least 4.5 UT | 4.72 | 4.62 | 4.82 | 4.72 | 4.71 |
 | dac | trim_step_min, at least 105 uV | 108.3 | 176.6 | 169.0 | 109.3 | 182.7 |
 | dac | trim_step_max, at most 180 uV | 108.8 | 177.3 | 169.7 | 109.8 | **183.6, missed** |
-| dac | trim_range, at least 3.3 mV | 3.323 | 5.513 | 5.224 | 3.347 | 5.745 |
+| dac | trim_range, at least 3.3 mV | 3.323 | 5.512 | 5.224 | 3.347 | 5.745 |
 | latch | smallest overdrive decided, uV; delay, ns; hold | 50; 1.79; held | 50; 1.03; held | 50; 0.96; held | 50; 1.80; held | 50; 0.69; held |
-| loop_startup | loop_startup, at most 20 us | 15.36 | 1.37 | 5.16 | **oscillates, missed** (see below) | 3.34 |
-| loop_startup | loop_start_leakage, at most 0.7 nA | 5.3e-7 | 0.096 | 0.0015 | 5.5e-5 | 0.085 |
+| loop_startup | loop_startup, at most 20 us | 15.31 | 1.37 | 5.16 | 4.75 | 3.34 |
+| loop_startup | loop_start_leakage, at most 0.7 nA | 5.3e-7 | 0.096 | 0.0015 | 5.8e-7 | 0.085 |
+| stability | loop_phase_margin, at least 45 deg | 98.1 | 81.1 | 88.1 | 75.8 | 87.5 |
+| powerup | calibration_time, at most 40 us | 32.51 | 28.50 | 30.50 | 29.51 | 30.50 |
+| powerup | residual, nominal, within 150 uV | 96.3 | 66.6 | 107.8 | 97.3 | 31.7 |
+| powerup | residual span over the last 5 us, at most 9 uV | 0.71 | 0.25 | 1.14 | 0.09 | 1.10 |
+| powerup | output, V; uncorrected reading, C | 0.4534; -0.14 | 0.6875; 5.49 | 0.6775; -0.08 | 0.4582; 2.55 | 0.6797; 1.15 |
 | comparator | comparator_overdrive, at most 50 uV | 10 | **100, missed** | 10 | 10 | 10 |
 
-The latch bench tries 50 uV as its smallest overdrive, so 50 means that every overdrive it tries is decided.
+The latch bench tries 50 uV as its smallest overdrive, so 50 means that every overdrive it tries is decided. The power-up runs are the nominal sample only, so `residual_offset` and `residual_settled`, which hold 20 mismatch samples at the locked corners, are listed here by the nominal figure.
 
 ## Misses
 
-Four rows are missed, each at one point. They stand in the pending list as rows of the crossings configuration (`crossings:spec:ROW`), since none of the four was mended. The loop start-up bench was mended after the run (below); the row's miss at slow_bcs was not.
+Three rows are missed, each at one point. They stand in the pending list as rows of the crossings configuration (`crossings:spec:ROW`), since none of them was mended.
 
-- `ota_pair_headroom` at fast_wcs, 0.140 V (0.161 V at the locked fast corner in the last full sign-off run). The same point gives the lowest NA at the end of the `ready` bench (0.260 V against 0.299 V at fast_low) and the lowest leg current in `pair` (2.41 uA against 2.98 uA at fast_low), so the input common mode is the likely cause; this was read from the five logs and not probed further. The fold level referred to the tail is where the fast corner was mended (design note on the OTA pair's headroom).
+- `ota_pair_headroom` at fast_wcs, 0.140 V (0.158 V at the locked fast corner). The same point gives the lowest NA at the end of the `ready` bench (0.260 V against 0.299 V at fast_low) and the lowest leg current in `pair` (2.41 uA against 2.98 uA at fast_low), so the input common mode is the likely cause; this was read from the logs and not probed further. The fold level referred to the tail is where the fast corner was mended (design note on the OTA pair's headroom).
 - `trim_step_max` at fast_wcs, 183.6 uV. Over the five points the step spans 108.3 to 183.6 uV, a ratio of 1.70 against the 1.71 that the two step limits allow, and `trim_range` at slow, -20 C (3.323 mV against 3.3 mV) leaves no room to scale the step down. A narrower span needs a step that tracks the pair's gm over the passives as well as over the transistors (design note on the trim step span).
-- `loop_startup` at slow_bcs: the loop oscillates. The first run printed 39.3 us, but that bench took OUT's final value as its mean over 48 to 50 us and its settling time as the last crossing of a 1 % band around it, while OUT was still swinging. The bench now runs to 80 us, takes the final value over 78 to 80 us, and stops without a figure when the last band crossing falls after 76 us. Re-run at 17:00 UTC with that bench (`signoff sim tb/crossings.toml loop_startup` at all five points, logs in `build/crossings_ls`): the other four points give the figures in the table to within 0.01 us, and slow_bcs stops. A copy of its run printing OUT every 5 us shows it swinging between 0.290 and 0.461 V from 60 to 80 us, with a maximum at 60.63 us and a minimum at 60.79 us, so near 3 MHz. At the locked slow corner OUT settles within 1 % by 15.4 us after release. The cause was not probed; the design note on the loop oscillating at slow with low-sheet passives says what was seen and what is left to try.
-- `comparator_overdrive` at fast_low, 100 uV: the 50 uV step is not decided the right way at ff, 105 C and 1.08 V. The `ota` bench gives its lowest open-loop gain of the five points there, 86.0 dB against 88.6 to 95.1 dB; whether that is the cause was not probed in this run.
+- `comparator_overdrive` at fast_low, 100 uV: the 50 uV step is not decided the right way at ff, 105 C and 1.08 V. The `ota` bench gives its lowest open-loop gain of the five points there, 86.0 dB against 88.6 to 95.1 dB; whether that is the cause was not probed.
+
+## The loop at slow_bcs
+
+In the run of 2026-12-25 the loop oscillated at slow_bcs (ss, 1.08 V, -20 C, bcs passives): OUT swung between 0.290 and 0.461 V near 3.4 MHz in `loop_startup`, and the whole power-up oscillated there after the hand-over. The Miller capacitor's run switch, a PMOS whose source sits one VSG below VDD, had no overdrive there, so the Miller branch opened. An NMOS beside it now makes it a transmission gate (design note on the loop oscillating at slow with low-sheet passives). In this run the loop settles there in 4.75 us with 75.8 degrees of margin, and the power-up calibrates in 29.51 us with a residual of 97.3 uV and a span of 0.09 uV over its last 5 us. The case is held at that point by the locked rows `loop_startup`, `loop_phase_margin`, `calibration_time` and `residual_offset` and the own row `residual_settled`, which the crossings configuration includes.
