@@ -104,11 +104,11 @@ def plot_histogram(spec, out, run):
 
 
 def plot_rejection(spec, out, run):
-    folder = spec / "psrr" / "fast"
     fig, axes = figure()
-    for name, label in (("psrr_open.txt", "sampler switch open"), ("psrr_closed.txt", "sampler switch closed")):
-        frequency, rejection = read_sweep(folder / name)
-        axes.semilogx(frequency, rejection, label=f"fast, 105 C, {label}")
+    for corner in CORNERS:
+        for name, label, style in (("psrr_open.txt", "switch open", "-"), ("psrr_closed.txt", "switch closed", ":")):
+            frequency, rejection = read_sweep(spec / "psrr" / corner / name)
+            axes.semilogx(frequency, rejection, style, color=COLOURS[corner], label=f"{corner}, {label}")
     axes.axhline(40, color="grey", linestyle="--")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Supply rejection at OUT (dB)")

@@ -138,18 +138,19 @@ At every corner the model's sigmas at tt are 286 uV for the DTMOS pair, 328 uV f
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout's Python module and Magic, Python 3 with NumPy, pytest and gdstk (matplotlib only for the plots), and `signoff`, the project's sign-off command. `$PYTHON_EXE` names the Python that has the klayout module, and gdstk is installed into it as well. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-On a fresh machine, the main job builds the logic model for d_cosim and runs the power-up bench once at typical, printing its figures (about a minute of one core with the extracted core):
+On a fresh machine, the main job installs the Python packages that the layout imports (`make deps`, with pip), draws the core, builds the logic model for d_cosim and runs the power-up bench once at typical, printing its figures (about a minute of one core with the extracted core):
 
     make powerup
 
-The tests build the logic model and the core's GDS, and run the project's own tests of its measurement decks and of `layout/rules.py`:
+The tests install pytest and NumPy the same way, build the logic model and the core's GDS, and run the project's own tests of its measurement decks and of `layout/rules.py`:
 
     make test
 
-CI runs `.ci/run` (also `make check`). It installs pytest, NumPy and gdstk, runs `make test` and `make rules`, runs `signoff run signoff/core.toml` and `signoff run signoff/weaktherm.toml` whole, prints the pending list and fails unless both last lines are SIGNOFF PASS or SIGNOFF OPEN.
+CI runs `.ci/run` (also `make check`). It runs `make deps`, `make test` and `make rules`, runs `signoff run signoff/core.toml` and `signoff run signoff/weaktherm.toml` whole, prints the pending list and fails unless both last lines are SIGNOFF PASS or SIGNOFF OPEN.
 
 | Target | What it does |
 |---|---|
+| `make deps` | the Python packages that the tests and the layout import |
 | `make sim BENCH=psrr CORNER=slow` | one bench at one corner |
 | `make layout`, `make rules`, `make layout-plot` | the core's GDS, the two rule measurements, the layout plot |
 | `make logic`, `make flow` | the logic bench and reset test, the OpenROAD flow (in `build/logic`, `build/flow`) |
@@ -162,12 +163,13 @@ CI runs `.ci/run` (also `make check`). It installs pytest, NumPy and gdstk, runs
 
 `signoff/pending` lists every row that is not met yet, with its figure and reason, including the misses at the crossings of the ranges as rows of that configuration (`crossings:spec:ROW`). `.ci/run` prints it after the sign-off run. The main open items are:
 
-- Supply rejection at 1 MHz is 30.4 dB at the fast corner against 40 dB (`psrr_1mhz`), with ten attempts in the design note on supply rejection; at tt and slow the bench finds no operating point, as below.
-- The loop's phase margin is measured at five of nine points (80 to 97 degrees). At tt, -20 and 27 C and slow, -20 and 27 C gmin stepping reaches no DC operating point of the run state, and the bench stops there rather than measure a wrong state (design note on the run-state operating point).
+- Supply rejection at 1 MHz is missed at every corner (`psrr_1mhz`, PSRR_FIGURES against 40 dB), with ten attempts in the design note on supply rejection. The repairs that the plan names (VCASP bypassed to VDD, OUT shielded in the core, a degenerated mirror) are not built yet.
+- The stability and supply rejection benches take the loop's run-state point from a power-up and refuse it unless the loop has settled in regulation (design note on the run-state operating point), so the phase margin is measured at all nine points (MARGIN_FIGURES) and the rejection at all three corners.
 - The DTMOS pair alone misses its one-point row at the fast corner between 60 and 100 C (+0.65 C at 85 C), while the whole sensor's error at 85 C is within its limit (row `temperature_error_hot_middle`).
 - The mirror offset sigma of the extracted core is 364 uV against 350 uV.
-- Power-up cases whose search runs while the supply is below about 0.96 V end one code off at the fast corner, since ready has no supply level detector.
-- Four rows are missed at one crossing of the ranges each (`doc/crossings.md`). At slow with low-sheet passives (ss, 1.08 V, -20 C, bcs) the loop does not settle but oscillates near 3 MHz (design note on the loop oscillating at slow with low-sheet passives).
+- Power-up cases whose search runs while the supply is below about 0.96 V end one or more codes off at the fast corner, since ready has no supply level detector.
+- Three rows are missed at one crossing of the ranges each (`doc/crossings.md`). The loop used to oscillate near 3.4 MHz at slow with low-sheet passives (ss, 1.08 V, -20 C, bcs), because the Miller capacitor's PMOS run switch had no overdrive there. The switch is now a transmission gate, and the loop settles there with 71.9 degrees of margin (design note on the loop oscillating at slow with low-sheet passives).
+- The comparator bench centres its overdrives on the calibration state's DC balance, while a decision stepped from one side has its threshold up to 57 uV away from it at slow and 105 C, so the comparator row may not show both sides (listed in `signoff/pending`).
 - The `.noise` estimate of the OTA is about 88 uV rms at its input from 10 Hz to 1 MHz against a budget of 20 uV, and white across the band. It is taken in the run state, so comparator decisions near a code boundary are likely to be random in silicon, though the calibration state was not analysed (design note on the noise estimate). No row holds noise, and the noiseless transient benches cannot show it.
 - The error model's mismatch error is within its ±3 C row but not within the ±1.5 C stretch row.
 

@@ -51,7 +51,9 @@ The cure is a transmission gate. An NMOS of 2/0.13 um with its gate on CALB and 
 xsmn NZ CALB NC VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 ```
 
-At slow_bcs the NMOS has about 28 kOhm where xsm has 344 kOhm. Its junctions go to VSS and it is off during CAL, so it adds no supply path and no leakage worth noting on N1. A 1 um NMOS leaves 63 degrees at slow_bcs, too little room for a lower N1. The gate is built in the OTA. The block keeps its ports and the plan's budgets, so the change was not put through a review of the plan. The figures below were measured on a copy of the tree with only this line added.
+At slow_bcs the NMOS has about 28 kOhm where xsm has 344 kOhm. Its junctions go to VSS and it is off during CAL, so it adds no supply path and no leakage worth noting on N1. A 1 um NMOS leaves 63 degrees at slow_bcs, too little room for a lower N1. The gate is built in the OTA. The block keeps its ports and the plan's budgets, so the change was not put through a review of the plan. The figures below were measured on a copy of the tree with the NMOS at 2/0.13 um.
+
+In the first CI run with the gate, the power-up with EN pulsed low during the search stopped at fast on a time step too small, 10 ns after EN returned high. The NMOS at 2/0.15 um runs through (residual 66.2 uV, as at 0.13 um with reltol 1e-4), so it is built at that length. At slow_bcs it gives 71.9 degrees in the `stability` bench and settles in 4.71 us.
 
 The transmission gate brings the Miller branch back to about the resistance it has at tt. At slow the 2 um switch alone had about 89 kOhm, which moved the branch's zero down and helped the supply rejection at 1 MHz, so there the rejection falls from 25.0 to 23.6 dB with the gate (an NMOS gate on an ideal quiet 1.08 V gives 23.7 dB, so the NMOS's gate is not the path). At tt and fast it changes by 0.1 dB or less.
 
