@@ -431,9 +431,10 @@ faults (DR14 to DR18), all taken in. Rows marked not built yet are open, and the
        whole power-up there oscillates after the hand-over (OUT 0.15 to 0.41 V, residual 2.2 mV). The Miller
        capacitor's run switch xsm, a PMOS whose source sits one VSG below VDD, has no overdrive there (344 kOhm), so
        the Miller branch opens. The main loop at its equilibrium has -51 degrees of margin at 5.9 MHz.
-     - Built. An NMOS beside xsm makes the switch a transmission gate (about 30 kOhm there). The margin at that
-       point is 71.9 degrees and the loop settles in 4.71 us. A 24 um PMOS also cured it but cost 3 dB of
-       rejection and put the comparator on its limit, and was not kept.
+     - Built. xsm's n-well is tied to NZ instead of VDD, which removes the body effect. The margin at that point is
+       78.1 degrees and the loop settles in 4.73 us. A 24 um PMOS also cured it but cost 3 dB of rejection and put
+       the comparator on its limit. An NMOS beside xsm cured it too, but whole-circuit runs then stopped on a time
+       step too small in CI. Neither was kept.
      - ``loop_startup``, ``stability`` and ``powerup`` at all five crossings (``make crossings``, recorded in the
        crossings document), and the power-up row ``residual_settled`` at every corner and sample.
    * - RV11

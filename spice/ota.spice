@@ -101,12 +101,10 @@ xoffa AZ CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 * needs only N1 - VOUT at hand-over. The supply error that the first stage leaves on N1 reaches VG divided by the
 * capacitor's admittance, which is why it is twice the area that stability alone needs.
 xrz N1 NZ VSS rppd w=0.5u l=57u b=0 $ about 30 kOhm, zero in the left half plane
-* The run switch is a transmission gate. N1 sits one VSG of xp2 below VDD, so at ss, -20 C, 1.08 V with bcs resistors
-* the PMOS alone has no overdrive (344 kOhm), the Miller branch opens and the loop oscillates near 3.4 MHz. A wider
-* PMOS also cures it but puts its p+ diffusion in the VDD well on NZ, which cost 3 dB of supply rejection.
-xsm NZ CAL NC VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in while CAL is low
-* At 0.13 um the whole power-up at fast stopped on a time step too small when EN returned high after a pulse.
-xsmn NZ CALB NC VSS sg13_lv_nmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 30 kOhm at ss, -20 C, 1.08 V; 1 um left 63 degrees there
+* The run switch's n-well is tied to NZ. N1 sits one VSG of xp2 below VDD, so at ss, -20 C, 1.08 V with bcs resistors
+* a switch with its well on VDD has no overdrive under the body effect (344 kOhm), the Miller branch opens and the loop
+* oscillates near 3.4 MHz.
+xsm NZ CAL NC NZ sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in while CAL is low, well of its own on NZ
 xsp NC CALB VOUT VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ shorts the capacitor during CAL
 xsn NC CAL VOUT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcc NC VOUT cap_cmim w=42u l=42u $ about 2.6 pF

@@ -168,7 +168,7 @@ CI runs `.ci/run` (also `make check`). It runs `make deps`, `make test` and `mak
 - The DTMOS pair alone misses its one-point row at the fast corner between 60 and 100 C (+0.65 C at 85 C), while the whole sensor's error at 85 C is within its limit (row `temperature_error_hot_middle`).
 - The mirror offset sigma of the extracted core is 364 uV against 350 uV.
 - Power-up cases whose search runs while the supply is below about 0.96 V end one or more codes off at the fast corner, since ready has no supply level detector.
-- Three rows are missed at one crossing of the ranges each (`doc/crossings.md`). The loop used to oscillate near 3.4 MHz at slow with low-sheet passives (ss, 1.08 V, -20 C, bcs), because the Miller capacitor's PMOS run switch had no overdrive there. The switch is now a transmission gate, and the loop settles there with 71.9 degrees of margin (design note on the loop oscillating at slow with low-sheet passives).
+- Three rows are missed at one crossing of the ranges each (`doc/crossings.md`). The loop used to oscillate near 3.4 MHz at slow with low-sheet passives (ss, 1.08 V, -20 C, bcs), because the Miller capacitor's PMOS run switch had no overdrive there. The switch's n-well is now tied to its source side, and the loop settles there with 78.1 degrees of margin (design note on the loop oscillating at slow with low-sheet passives).
 - The comparator bench centres its overdrives on the calibration state's DC balance, while a decision stepped from one side has its threshold up to 57 uV away from it at slow and 105 C, so the comparator row may not show both sides (listed in `signoff/pending`).
 - The `.noise` estimate of the OTA is about 88 uV rms at its input from 10 Hz to 1 MHz against a budget of 20 uV, and white across the band. It is taken in the run state, so comparator decisions near a code boundary are likely to be random in silicon, though the calibration state was not analysed (design note on the noise estimate). No row holds noise, and the noiseless transient benches cannot show it.
 - The error model's mismatch error is within its ±3 C row but not within the ±1.5 C stretch row.

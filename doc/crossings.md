@@ -12,7 +12,7 @@ The locked corners put the slow transistors with low supply and cold, and the fa
 
 ## The run
 
-`make crossings` on 2026-12-26 from 04:05 to 04:17 UTC, on the tree of the commit that adds the Miller switch's NMOS to the OTA (then at 2/0.13 um; it is now 2/0.15 um, which gives 71.9 degrees and 4.71 us at slow_bcs), 50 runs of `signoff sim` with `--samples 0`, one core a run, five points side by side. The figures below are copied from the logs in `build/crossings`. The benches that have the core in them (`startup`, `pair`, `loop_startup`, `stability`, `powerup` and `comparator`) simulate the core as extracted by Magic; every other block is its schematic.
+`make crossings` on 2026-12-26 from 04:05 to 04:17 UTC, on the tree of commit 554e8de, whose OTA had an NMOS of 2/0.13 um beside the Miller capacitor's run switch (the repair is now the switch's well tied to its source side, re-run at slow_bcs below), 50 runs of `signoff sim` with `--samples 0`, one core a run, five points side by side. The figures below are copied from the logs in `build/crossings`. The benches that have the core in them (`startup`, `pair`, `loop_startup`, `stability`, `powerup` and `comparator`) simulate the core as extracted by Magic; every other block is its schematic.
 
 ## Results
 
@@ -51,4 +51,4 @@ Three rows are missed, each at one point. They stand in the pending list as rows
 
 ## The loop at slow_bcs
 
-In the run of 2026-12-25 the loop oscillated at slow_bcs (ss, 1.08 V, -20 C, bcs passives): OUT swung between 0.290 and 0.461 V near 3.4 MHz in `loop_startup`, and the whole power-up oscillated there after the hand-over. The Miller capacitor's run switch, a PMOS whose source sits one VSG below VDD, had no overdrive there, so the Miller branch opened. An NMOS beside it now makes it a transmission gate (design note on the loop oscillating at slow with low-sheet passives). In this run the loop settles there in 4.75 us with 75.8 degrees of margin, and the power-up calibrates in 29.51 us with a residual of 97.3 uV and a span of 0.09 uV over its last 5 us. With the NMOS at 2/0.15 um, `stability` and `loop_startup` re-run there give 71.9 degrees and 4.71 us. The case is held at that point by the locked rows `loop_startup`, `loop_phase_margin`, `calibration_time` and `residual_offset` and the own row `residual_settled`, which the crossings configuration includes.
+In the run of 2026-12-25 the loop oscillated at slow_bcs (ss, 1.08 V, -20 C, bcs passives): OUT swung between 0.290 and 0.461 V near 3.4 MHz in `loop_startup`, and the whole power-up oscillated there after the hand-over. The Miller capacitor's run switch, a PMOS whose source sits one VSG below VDD, had no overdrive there, so the Miller branch opened. An NMOS beside it, which made it a transmission gate, was the repair in this run (design note on the loop oscillating at slow with low-sheet passives). In this run the loop settles there in 4.75 us with 75.8 degrees of margin, and the power-up calibrates in 29.51 us with a residual of 97.3 uV and a span of 0.09 uV over its last 5 us. The NMOS made whole-circuit runs stop on a time step too small, so the switch's n-well is now tied to NZ instead. With that switch, `stability` and `loop_startup` re-run there on 2026-12-26 give 78.1 degrees and 4.73 us. The case is held at that point by the locked rows `loop_startup`, `loop_phase_margin`, `calibration_time` and `residual_offset` and the own row `residual_settled`, which the crossings configuration includes.

@@ -41,21 +41,12 @@ The equilibrium at slow_bcs has VG at 0.5845 V (the waveform's mean is 0.635 V),
 
 ## Repair
 
-We tried two cures, each with the rest of the circuit unchanged.
+The switch's n-well is tied to NZ, its own source side, instead of VDD. That takes away the body effect that raised its threshold, so the same 2/0.13 um device conducts at slow_bcs. In the `stability` bench the loop then has 78.1 degrees of margin there, and `loop_startup` settles in 4.73 us. The well is a small one of its own, so NZ sees its junction to the substrate instead of a p+ junction in the VDD well, and no supply path is added.
 
-Widening xsm to 24 um, in twelve fingers of 2 um, gives it 29 kOhm at slow_bcs, and the loop settles there in 4.72 us with a margin of 76.6 degrees. It is not kept. The switch's p+ diffusions sit in the n-well on VDD, and their junction capacitance puts supply ripple on NZ and NC. At tt and 1 MHz this takes ε(VG) from 0.65 % to 1.65 % and the supply rejection with the load switch open from 27.2 to 24.2 dB, and at slow from 25.0 to 21.5 dB. Their junction leakage along the gate edge, about 12 pA per um at ss and 105 C, also moves the comparator's DC balance at slow and 105 C by 19 uV, and the `comparator` bench then decides 50 uV there instead of 20 uV. Widths of 12 and 16 um gave 50 uV as well.
+Two other cures were tried first, each with the rest of the circuit unchanged.
 
-The cure is a transmission gate. An NMOS of 2/0.13 um with its gate on CALB and its body on VSS goes beside xsm, so that the pair conducts wherever N1 sits between the rails:
-
-```
-xsmn NZ CALB NC VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-```
-
-At slow_bcs the NMOS has about 28 kOhm where xsm has 344 kOhm. Its junctions go to VSS and it is off during CAL, so it adds no supply path and no leakage worth noting on N1. A 1 um NMOS leaves 63 degrees at slow_bcs, too little room for a lower N1. The gate is built in the OTA. The block keeps its ports and the plan's budgets, so the change was not put through a review of the plan. The figures below were measured on a copy of the tree with the NMOS at 2/0.13 um.
-
-In the first CI run with the gate, the power-up with EN pulsed low during the search stopped at fast on a time step too small, 10 ns after EN returned high. The NMOS at 2/0.15 um runs through (residual 66.2 uV, as at 0.13 um with reltol 1e-4), so it is built at that length. At slow_bcs it gives 71.9 degrees in the `stability` bench and settles in 4.71 us.
-
-The transmission gate brings the Miller branch back to about the resistance it has at tt. At slow the 2 um switch alone had about 89 kOhm, which moved the branch's zero down and helped the supply rejection at 1 MHz, so there the rejection falls from 25.0 to 23.6 dB with the gate (an NMOS gate on an ideal quiet 1.08 V gives 23.7 dB, so the NMOS's gate is not the path). At tt and fast it changes by 0.1 dB or less.
+- Widening xsm to 24 um, in twelve fingers of 2 um with its well on VDD, gives it 29 kOhm at slow_bcs, and the loop settles there in 4.72 us with a margin of 76.6 degrees. It is not kept. The switch's p+ diffusions sit in the n-well on VDD, and their junction capacitance puts supply ripple on NZ and NC. At tt and 1 MHz this takes ε(VG) from 0.65 % to 1.65 % and the supply rejection with the load switch open from 27.2 to 24.2 dB, and at slow from 25.0 to 21.5 dB. Their junction leakage along the gate edge, about 12 pA per um at ss and 105 C, also moves the comparator's DC balance at slow and 105 C by 19 uV, and the `comparator` bench then decides 50 uV there instead of 20 uV. Widths of 12 and 16 um gave 50 uV as well.
+- A transmission gate, an NMOS of 2/0.13 um on CALB beside xsm, has about 28 kOhm at slow_bcs and gives 75.9 degrees there. The tables below were measured with it, on a copy of the tree. It was built and run through CI on a clean clone twice. In the first run the power-up with EN pulsed low stopped at fast on a time step too small, 10 ns after EN returned high. With the NMOS at 2/0.15 um, which ran that case through, the second run stopped five other whole-circuit runs the same way (tt sample 14 and slow sample 9 of the power-up, the EN-tied power-up at tt, the DAC bench at slow, -20 C). The same runs with the well-tied switch run through. We did not find why the NMOS makes the solver stall.
 
 ## Results
 
@@ -107,8 +98,7 @@ Other benches with the gate, with the 2 um switch in brackets where we ran it:
 
 ## Status
 
-Mended in the OTA by the transmission gate. The loop settles at every crossing and at the locked corners, and the power-up at slow_bcs calibrates and settles, so the row `crossings:spec:loop_startup` has left the pending list. The crossings document records the run of `make crossings` with the gate. Still open:
+Mended in the OTA by tying the run switch's well to NZ. The loop settles at every crossing and at the locked corners, and the power-up at slow_bcs calibrates and settles, so the row `crossings:spec:loop_startup` has left the pending list. The crossings document records the run of `make crossings` with the transmission gate, and the re-runs at slow_bcs with the well-tied switch. Still open:
 
-- The gain margin at slow_bcs is 8.6 dB with the gate, set by poles near 3 to 4 MHz (9.4 dB at the locked slow corner as built). The gate switch of the output device, xg1, is a PMOS switch of the same kind and has 750 kOhm at slow_bcs. With the 24 um switch, shorting xg1 raised the gain margin from 9.6 to 13.8 dB. No row holds the gain margin.
-- The supply rejection at slow falls by 1.4 dB at 1 MHz with the gate, as described above.
-- The power-up bench read NB - NA as a mean and OUT at one instant, so a small oscillation after DONE could pass it. It now prints the peak-to-peak span of NB - NA over its last 5 us (`residual_span_uv`), held by its own row.
+- The gain margin at slow_bcs was 8.6 dB with the transmission gate, set by poles near 3 to 4 MHz (9.4 dB at the locked slow corner as built). The gate switch of the output device, xg1, is a PMOS switch of the same kind and has 750 kOhm at slow_bcs. With the 24 um switch, shorting xg1 raised the gain margin from 9.6 to 13.8 dB. The gain margin was not measured with the well-tied switch, and no row holds it.
+- The power-up bench read NB - NA as a mean and OUT at one instant, so a small oscillation after DONE could pass it. It now prints the peak-to-peak span of NB - NA over its last 5 us (`residual_span_uv`), held by its own row at every corner and sample.
