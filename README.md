@@ -83,51 +83,52 @@ The model calibrates afresh at 27 C and at each temperature, draws 200 samples w
 
 ## Results
 
-The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ran it on a clean clone of commit c50d7f6 on 2026-12-25 (verdict SIGNOFF OPEN; the whole of CI took 1850 s on 8 cores). The CI run of c324103, whose model bench runs its two transistor power-ups side by side, gave the same table to the last digit and took 1773 s. Worst means the worst value over the row's corners, temperatures and samples. The last column says whether the core in that bench is the extraction of the drawn core, whether the bench has no core in it and runs its blocks from their schematics, or whether the figure comes from the error model or the logic; every block other than the core is a schematic everywhere. Rows marked own row are the project's rows beside the specification's.
+The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ran it on a clean clone of commit c3511b8 with an empty HOME on 2026-12-26 (verdict SIGNOFF OPEN; the whole of CI took 1754 s on 8 cores). Worst means the worst value over the row's corners, temperatures and samples. The last column says whether the core in that bench is the extraction of the drawn core, whether the bench has no core in it and runs its blocks from their schematics, or whether the figure comes from the error model or the logic; every block other than the core is a schematic everywhere. Rows marked own row are the project's rows beside the specification's.
 
 | Row | Limit | Worst | Status | Core |
 |---|---|---|---|---|
-| Residual offset, 20 samples a corner (`residual_offset`) | ±150 uV | 99.53 uV, slow, sample 11 | met | extracted core |
+| Residual offset, 20 samples a corner (`residual_offset`) | ±150 uV | -93.49 uV, fast, sample 1 | met | extracted core |
 | Calibration time (`calibration_time`) | ≤ 40 us | 32.51 us, slow | met | extracted core |
-| Temperature error, one-point corrected, -20 and 105 C (`temperature_error`) | ±1.5 C | 0.4679 C, fast 105 C | met | extracted core |
-| Temperature error at 85 C, fast (own row) (`temperature_error_hot_middle`) | ±1.5 C | 1.196 C, fast 85 C | met | extracted core |
-| Supply shift, 1.08 to 1.32 V (`supply_shift`) | ≤ 0.5 C | 0.3027 C, fast | met | extracted core |
-| Supply rejection at 1 MHz (`psrr_1mhz`) | ≥ 40 dB | 30.36 dB, fast (tt and slow: no operating point) | missed | extracted core |
+| Temperature error, one-point corrected, -20 and 105 C (`temperature_error`) | ±1.5 C | 0.4566 C, fast 105 C | met | extracted core |
+| Temperature error at 85 C, fast (own row) (`temperature_error_hot_middle`) | ±1.5 C | 1.193 C, fast 85 C | met | extracted core |
+| Supply shift, 1.08 to 1.32 V (`supply_shift`) | ≤ 0.5 C | 0.3025 C, fast | met | extracted core |
+| Supply rejection at 1 MHz (`psrr_1mhz`) | ≥ 40 dB | 22.20 dB, slow (tt 27.16 dB, fast 30.37 dB) | missed | extracted core |
 | Supply current, typical (`supply_current`) | ≤ 25 uA | 21.21 uA, tt | met | extracted core |
 | Output at typical, 27 C (`output_typical`) | 0.51 to 0.57 V | 0.5406 V, tt | met | extracted core |
-| Temperature error under mismatch, 200 samples (`temperature_error_mismatch`) | ±3 C | -2.128 C, tt | met | model |
-| Same, stretch (`temperature_error_mismatch_stretch`) | ±1.5 C | -2.128 C, tt | missed (stretch) | model |
-| Model against transistors at tt (`model_agreement`) | ≤ 0.3 C | 0.0093 C | met | model and extracted core |
+| Temperature error under mismatch, 200 samples (`temperature_error_mismatch`) | ±3 C | +2.471 C, fast | met | model |
+| Same, stretch (`temperature_error_mismatch_stretch`) | ±1.5 C | +2.471 C, fast | missed (stretch) | model |
+| Model against transistors at tt (`model_agreement`) | ≤ 0.3 C | 0.0083 C | met | model and extracted core |
 | Logic bench failures (`logic_bench`) | 0 | 0 | met | RTL |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | met | RTL |
 | Flow violations (`flow_violations`) | 0 | 0 | met | routed logic |
 | Setup slack, slow and fast, 5 % derate (`flow_setup_slack`) | ≥ 0 ns | 48.38 ns | met | routed logic |
 | Hold slack, slow and fast, 5 % derate (`flow_hold_slack`) | ≥ 0 ns | 0.129 ns, fast | met | routed logic |
-| Uncorrected reading (`output_ptat`) | ±10 C | 5.798 C, fast | met | extracted core |
+| Uncorrected reading (`output_ptat`) | ±10 C | 5.786 C, fast | met | extracted core |
 | Trim step, smallest (`trim_step_min`) | ≥ 105 uV | 108.3 uV, slow -20 C | met | schematic |
-| Trim step, largest (`trim_step_max`) | ≤ 180 uV | 179.3 uV, fast 105 C | met | schematic |
+| Trim step, largest (`trim_step_max`) | ≤ 180 uV | 179.5 uV, fast 105 C | met | schematic |
 | Trim range (`trim_range`) | ≥ 3.3 mV | 3.323 mV, slow -20 C | met | schematic |
 | Trim step 31 to 32, 20 samples at tt and fast (own row) (`trim_carry_step`) | ≥ 0 uV | 92.25 uV, tt, sample 4 | met | schematic |
-| Loop phase margin (`loop_phase_margin`) | ≥ 45° | 80.21°, fast -20 C (tt and slow at -20 and 27 C: no operating point) | not measured at four points | extracted core |
+| Loop phase margin, nine points (`loop_phase_margin`) | ≥ 45° | 79.97°, fast -20 C | met | extracted core |
 | Bias start-up (`bias_startup`) | ≤ 10 us | 3.976 us, slow | met | extracted core |
-| Loop start-up from VG at VDD (`loop_startup`) | ≤ 20 us | 15.36 us, slow | met | extracted core |
-| Loop start-up at -20 and 105 C (own row) (`loop_startup_temperature`) | ≤ 20 us | 15.36 us, slow -20 C | met | extracted core |
+| Loop start-up from VG at VDD (`loop_startup`) | ≤ 20 us | 15.20 us, slow | met | extracted core |
+| Loop start-up at -20 and 105 C (own row) (`loop_startup_temperature`) | ≤ 20 us | 15.20 us, slow -20 C | met | extracted core |
 | Start-up switch leakage into NA (own row) (`loop_start_leakage`) | ≤ 0.7 nA | 0.1002 nA, fast 105 C | met | extracted core |
 | DTMOS pair one-point error, -20 to 105 C (own row) (`pair_one_point`) | ±0.3 C | 0.6542 C, fast 85 C | missed | extracted core |
 | DTMOS pair offset sigma, 20 samples (own row) (`core_pair_offset_sigma`) | ≤ 400 uV | 331.6 uV, tt | met | extracted core |
 | Mirror offset sigma, 20 samples (own row) (`core_mirror_offset_sigma`) | ≤ 350 uV | 363.6 uV, tt | missed | extracted core |
-| Comparator overdrive, -20 and 105 C (own row) (`comparator_overdrive`) | ≤ 50 uV | 20 uV, tt -20 C | met | extracted core |
+| Comparator overdrive, -20 and 105 C (own row) (`comparator_overdrive`) | ≤ 50 uV | 50 uV, 105 C at every corner (on the limit) | met | extracted core |
 | OTA input pair VSD (own row) (`ota_pair_headroom`) | ≥ 0.15 V | 0.158 V, fast | met | schematic |
 | OTA sink VDS (own row) (`ota_sink_headroom`) | ≥ 4.5 UT | 4.717 UT, slow | met | schematic |
-| OUT settled at DONE after the hand-over (own row) (`handover_settled_at_done`) | ≤ 90 uV | 24.3 uV, slow -20 C | met | extracted core |
-| EN tied, 1 us ramp (own row) (`en_tied_fast_ramp_residual`) | ±150 uV | 96.27 uV, slow | met | extracted core |
-| EN tied, 100 us ramp (own row) (`en_tied_slow_ramp_residual`) | ±150 uV | 244.4 uV, fast | missed | extracted core |
-| EN pulse (own row) (`en_pulse_residual`) | ±150 uV | 96.26 uV, slow | met | extracted core |
-| Supply dip after DONE (own row) (`supply_dip_residual`) | ±150 uV | 96.27 uV, slow | met | extracted core |
-| Supply dip to 0.8 V in the wait (own row) (`wait_dip_residual`) | ±150 uV | 96.26 uV, slow | met | extracted core |
-| Supply dip to 0.8 V in the search (own row) (`search_dip_residual`) | ±150 uV | 244.4 uV, fast | missed | extracted core |
-| Planted ±2.5 mV offset, 100 us ramp (own row) (`planted_offset_residual`) | ±150 uV | 412.2 uV, fast -2.5 mV planted | missed | extracted core |
-| Planted +2.5 mV, code shift (own row) (`planted_offset_code_shift_up`) | 13 to 24 codes | 23 codes, slow +2.5 mV planted | met | extracted core |
+| Span of NB - NA over the power-up's last 5 us, 20 samples a corner (own row) (`residual_settled`) | ≤ 9 uV | 0.832 uV, slow, sample 14 | met | extracted core |
+| OUT settled at DONE after the hand-over (own row) (`handover_settled_at_done`) | ≤ 90 uV | 21.5 uV, slow -20 C | met | extracted core |
+| EN tied, 1 us ramp (own row) (`en_tied_fast_ramp_residual`) | ±150 uV | 96.32 uV, slow | met | extracted core |
+| EN tied, 100 us ramp (own row) (`en_tied_slow_ramp_residual`) | ±150 uV | 242.3 uV, fast | missed | extracted core |
+| EN pulse (own row) (`en_pulse_residual`) | ±150 uV | 96.32 uV, slow | met | extracted core |
+| Supply dip after DONE (own row) (`supply_dip_residual`) | ±150 uV | 96.32 uV, slow | met | extracted core |
+| Supply dip to 0.8 V in the wait (own row) (`wait_dip_residual`) | ±150 uV | 96.32 uV, slow | met | extracted core |
+| Supply dip to 0.8 V in the search (own row) (`search_dip_residual`) | ±150 uV | 242.3 uV, fast | missed | extracted core |
+| Planted ±2.5 mV offset, 100 us ramp (own row) (`planted_offset_residual`) | ±150 uV | 410.1 uV, fast -2.5 mV planted | missed | extracted core |
+| Planted +2.5 mV, code shift (own row) (`planted_offset_code_shift_up`) | 13 to 24 codes | 24 codes, slow +2.5 mV planted | met | extracted core |
 | Planted -2.5 mV, code shift (own row) (`planted_offset_code_shift_down`) | -24 to -13 codes | -22 codes, slow -2.5 mV planted | met | extracted core |
 | Calibration time of the slow mismatch samples, sample 16 among them (own row) (`slow_sample16_calibrates`) | ≤ 40 us | 33.5 us, slow, sample 7 | met | extracted core |
 | ADC track time to 90 uV from 0 V or VDD (own row) (`adc_track_time`) | ≤ 10 us | 9.024 us, slow 105 C | met | resistors schematic, output leg as a source |
@@ -163,13 +164,13 @@ CI runs `.ci/run` (also `make check`). It runs `make deps`, `make test` and `mak
 
 `signoff/pending` lists every row that is not met yet, with its figure and reason, including the misses at the crossings of the ranges as rows of that configuration (`crossings:spec:ROW`). `.ci/run` prints it after the sign-off run. The main open items are:
 
-- Supply rejection at 1 MHz is missed at every corner (`psrr_1mhz`, PSRR_FIGURES against 40 dB), with ten attempts in the design note on supply rejection. The repairs that the plan names (VCASP bypassed to VDD, OUT shielded in the core, a degenerated mirror) are not built yet.
-- The stability and supply rejection benches take the loop's run-state point from a power-up and refuse it unless the loop has settled in regulation (design note on the run-state operating point), so the phase margin is measured at all nine points (MARGIN_FIGURES) and the rejection at all three corners.
+- Supply rejection at 1 MHz is missed at every corner (`psrr_1mhz`, 22.2 dB at slow, 27.2 dB at tt and 30.4 dB at fast against 40 dB), with ten attempts in the design note on supply rejection. The repairs that the plan names (VCASP bypassed to VDD, OUT shielded in the core, a degenerated mirror) are not built yet.
+- The stability and supply rejection benches take the loop's run-state point from a power-up and refuse it unless the loop has settled in regulation (design note on the run-state operating point), so the phase margin is measured at all nine points (80.0 to 89.7 degrees) and the rejection at all three corners.
 - The DTMOS pair alone misses its one-point row at the fast corner between 60 and 100 C (+0.65 C at 85 C), while the whole sensor's error at 85 C is within its limit (row `temperature_error_hot_middle`).
 - The mirror offset sigma of the extracted core is 364 uV against 350 uV.
 - Power-up cases whose search runs while the supply is below about 0.96 V end one or more codes off at the fast corner, since ready has no supply level detector.
 - Three rows are missed at one crossing of the ranges each (`doc/crossings.md`). The loop used to oscillate near 3.4 MHz at slow with low-sheet passives (ss, 1.08 V, -20 C, bcs), because the Miller capacitor's PMOS run switch had no overdrive there. The switch's n-well is now tied to its source side, and the loop settles there with 78.1 degrees of margin (design note on the loop oscillating at slow with low-sheet passives).
-- The comparator bench centres its overdrives on the calibration state's DC balance, while a decision stepped from one side has its threshold up to 57 uV away from it at slow and 105 C, so the comparator row may not show both sides (listed in `signoff/pending`).
+- The comparator row is met but sits on its 50 uV limit at 105 C at every corner since the Miller switch's well was tied to NZ. The comparator bench also centres its overdrives on the calibration state's DC balance, while a decision stepped from one side has its threshold up to 57 uV away from it at slow and 105 C, so the comparator row may not show both sides (listed in `signoff/pending`).
 - The `.noise` estimate of the OTA is about 88 uV rms at its input from 10 Hz to 1 MHz against a budget of 20 uV, and white across the band. It is taken in the run state, so comparator decisions near a code boundary are likely to be random in silicon, though the calibration state was not analysed (design note on the noise estimate). No row holds noise, and the noiseless transient benches cannot show it.
 - The error model's mismatch error is within its ±3 C row but not within the ±1.5 C stretch row.
 

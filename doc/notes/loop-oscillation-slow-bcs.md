@@ -101,4 +101,5 @@ Other benches with the gate, with the 2 um switch in brackets where we ran it:
 Mended in the OTA by tying the run switch's well to NZ. The loop settles at every crossing and at the locked corners, and the power-up at slow_bcs calibrates and settles, so the row `crossings:spec:loop_startup` has left the pending list. The crossings document records the run of `make crossings` with the transmission gate, and the re-runs at slow_bcs with the well-tied switch. Still open:
 
 - The gain margin at slow_bcs was 8.6 dB with the transmission gate, set by poles near 3 to 4 MHz (9.4 dB at the locked slow corner as built). The gate switch of the output device, xg1, is a PMOS switch of the same kind and has 750 kOhm at slow_bcs. With the 24 um switch, shorting xg1 raised the gain margin from 9.6 to 13.8 dB. The gain margin was not measured with the well-tied switch, and no row holds it.
+- With the well tied to NZ, the clean-clone run of `.ci/run` on c3511b8 gives `comparator_overdrive` at 50 uV at 105 C at every corner, on its limit (20 uV before), and the supply rejection at slow falls from 25.0 to 22.2 dB at 1 MHz (ε(VG) 1.23 %). The well's junction to the substrate sits on NZ, and its leakage into N1 during CAL is the likely cause of the first. Neither was measured further.
 - The power-up bench read NB - NA as a mean and OUT at one instant, so a small oscillation after DONE could pass it. It now prints the peak-to-peak span of NB - NA over its last 5 us (`residual_span_uv`), held by its own row at every corner and sample.

@@ -46,26 +46,26 @@ None of the `model` decks breaks the sensor loop the same way. They close the co
 
 ## Results
 
-`signoff sim signoff/weaktherm.toml stability --corner tt,slow,fast --samples 0` and the same for `psrr`, extracted core, on the tree of the commit that adds `tb/run_state.spice`. Every point passed the checks. Phase margin, with the crossover frequency:
+From the run of `.ci/run` on a clean clone of commit c3511b8 (2026-12-26), extracted core. Every point passed the checks. Phase margin, with the crossover frequency:
 
 | Corner | -20 C | 27 C | 105 C |
 |---|---|---|---|
-| tt | 83.9 deg, 0.64 MHz | 84.7 deg, 0.75 MHz | 86.5 deg, 0.99 MHz |
-| slow | 109.8 deg, 0.79 MHz | 102.4 deg, 0.63 MHz | 96.6 deg, 0.75 MHz |
-| fast | 80.2 deg, 0.98 MHz | 80.8 deg, 1.15 MHz | 82.4 deg, 1.53 MHz |
+| tt | 83.1 deg, 0.64 MHz | 83.9 deg, 0.74 MHz | 85.6 deg, 0.98 MHz |
+| slow | 86.2 deg, 0.45 MHz | 88.0 deg, 0.53 MHz | 89.7 deg, 0.70 MHz |
+| fast | 80.0 deg, 0.98 MHz | 80.5 deg, 1.15 MHz | 82.1 deg, 1.52 MHz |
 
-Where the old bench measured (tt and slow at 105 C, fast at all three), the margins are the same to the 0.1 degree that note printed. The run-state checks read at most 25 uV of OUT ripple (fast, 105 C), NB - NA between -112 and -12 uV, a kick of at most 0.10 nA, and at most 0.65 uV between the op and the transient's end.
+The run-state checks read at most 25 uV of OUT ripple (fast, 105 C), NB - NA between -115 and -12 uV, a kick of at most 0.10 nA, and at most 1.1 uV between the op and the transient's end. Before the Miller switch's well was tied to NZ (design note on the loop oscillating at slow with low-sheet passives), the same bench gave 84.7 deg at tt, 27 C and 109.8 deg at slow, -20 C.
 
 Supply rejection, switch open (closed):
 
 | Corner | 1 MHz | 10 MHz | ε(VG) at 1 MHz | abs(1 + T) at 1 MHz |
 |---|---|---|---|---|
-| tt, 27 C | 27.2 (34.8) dB | 27.4 (34.8) dB | 0.65 % | 1.17 |
-| slow, -20 C | 25.0 (32.7) dB | 27.8 (30.9) dB | 0.60 % | 1.53 |
-| fast, 105 C | 30.4 (37.4) dB | 26.0 (34.1) dB | 0.61 % | 1.71 |
+| tt, 27 C | 27.2 (34.7) dB | 27.4 (34.7) dB | 0.67 % | 1.16 |
+| slow, -20 C | 22.2 (30.0) dB | 28.4 (31.5) dB | 1.23 % | 1.02 |
+| fast, 105 C | 30.4 (37.4) dB | 26.0 (34.1) dB | 0.62 % | 1.71 |
 
-The rejection is now measured at every corner and missed at every corner (note on supply rejection).
+The rejection is now measured at every corner and missed at every corner (note on supply rejection). With the switch as first built, slow gave 25.0 dB at 1 MHz.
 
 ## Cost
 
-A stability point costs about 1.8 minutes of one core (one transient, one `op` and two `ac` runs, each repeating the 60 us power-up), against about 0.5 minutes before. A `psrr` corner costs about 4.5 minutes (one transient, one `op` and four `ac` runs).
+In the clean-clone run of c3511b8 a stability point cost 104 s of one core on average (one transient, one `op` and two `ac` runs, each repeating the 60 us power-up), 15.6 core-minutes for the nine points against about 5 before. A `psrr` corner cost 159 s (one transient, one `op` and three `ac` runs), 7.9 core-minutes for the three against about 1.6.
