@@ -12,4 +12,4 @@ On a fresh clone with an empty HOME, `make powerup` stopped with 'layout of core
 
 ## Check
 
-On a fresh clone of the commit that adds this note, with HOME set to an empty folder, `make powerup` alone printed the power-up's figures at tt in 71 s, and `make test` alone then passed. The packages were already on the machine, so pip only confirmed them.
+On two fresh clones of commit c46f20d, each with HOME set to an empty folder of its own, `make powerup` alone printed the power-up's figures at tt in 65 s, and `make test` alone passed its 88 tests in 26 s. The packages were already on the machine, so pip only confirmed them.
