@@ -51,4 +51,4 @@ Three rows are missed, each at one point. They stand in the pending list as rows
 
 ## The loop at slow_bcs
 
-In the run of 2026-12-25 the loop oscillated at slow_bcs (ss, 1.08 V, -20 C, bcs passives): OUT swung between 0.290 and 0.461 V near 3.4 MHz in `loop_startup`, and the whole power-up oscillated there after the hand-over. The Miller capacitor's run switch, a PMOS whose source sits one VSG below VDD, had no overdrive there, so the Miller branch opened. An NMOS beside it, which made it a transmission gate, was the repair in this run (design note on the loop oscillating at slow with low-sheet passives). In this run the loop settles there in 4.75 us with 75.8 degrees of margin, and the power-up calibrates in 29.51 us with a residual of 97.3 uV and a span of 0.09 uV over its last 5 us. The NMOS made whole-circuit runs stop on a time step too small, so the switch's n-well is now tied to NZ instead. With that switch, `stability` and `loop_startup` re-run there on 2026-12-26 give 78.1 degrees and 4.73 us. The case is held at that point by the locked rows `loop_startup`, `loop_phase_margin`, `calibration_time` and `residual_offset` and the own row `residual_settled`, which the crossings configuration includes.
+In the run of 2026-12-25 the loop oscillated at slow_bcs (ss, 1.08 V, -20 C, bcs passives): OUT swung between 0.290 and 0.461 V near 3.4 MHz in `loop_startup`, and the whole power-up oscillated there after the hand-over. The Miller capacitor's run switch, a PMOS whose source sits one VSG below VDD, had no overdrive there, so the Miller branch opened. An NMOS beside it, which made it a transmission gate, was the repair in this run (design note on the loop oscillating at slow with low-sheet passives). In this run the loop settles there in 4.75 us with 75.8 degrees of margin, and the power-up calibrates in 29.51 us with a residual of 97.3 uV and a span of 0.09 uV over its last 5 us. The NMOS made whole-circuit runs stop on a time step too small, so the switch's n-well is now tied to NZ instead. With that switch, `stability` and `loop_startup` re-run there on 2026-12-26 give 78.1 degrees and 4.73 us, and `powerup` calibrates in 29.51 us with a residual of 97.3 uV, OUT at 0.4582 V and a span of 0.09 uV. The same re-run of `stability` and `loop_startup` at the other crossings of the table gives 81.3 degrees and 1.37 us at fast_low, 87.7 degrees and 5.16 us at slow_hot_high and 87.4 degrees and 3.33 us at fast_wcs; the slow point is the locked slow corner, which CI runs. The other benches were not re-run with the well-tied switch. The case is held at that point by the locked rows `loop_startup`, `loop_phase_margin`, `calibration_time` and `residual_offset` and the own row `residual_settled`, which the crossings configuration includes.
