@@ -69,7 +69,7 @@ The figures come from `signoff run signoff/weaktherm.toml` in the run of `.ci/ru
 | Loop start-up from zero current | every corner, -20 and 105 C | 15.2 us, slow -20 C | 20 us | extracted core |
 | Loop phase margin | every corner, -20, 27 and 105 C | 80.0 degrees, fast -20 C | 45 degrees | extracted core |
 | ADC track time to 0.05 C | 2 pF sampler from 0 V or VDD | 9.02 us, slow 105 C | 10 us | schematic (resistors, output leg as a source) |
-| Output noise, estimate | OTA 10 Hz to 1 MHz at the corner's temperature, core loop 10 Hz to 10 MHz at 27 C | 0.88 to 1.04 mV rms (0.48 to 0.58 C) | | model (`.noise`) |
+| Output noise, estimate | OTA 10 Hz to 1 MHz at the corner's temperature, core loop 10 Hz to 10 MHz at 27 C | 0.88 to 1.17 mV rms (0.48 to 0.65 C) | | model (`.noise`) |
 | Calibration logic | self-checking bench, reset test in Icarus | 0 failures, 0 unknown outputs | 0 | RTL |
 | Calibration logic, routed | stock OpenROAD flow, sg13g2_stdcell, 168 cells | 0 violations; setup slack +48.4 ns, hold slack +0.13 ns at slow and fast with a 5 % derate | 0, 0 ns, 0 ns | routed logic |
 
@@ -96,7 +96,7 @@ Outside the locked corners, at the crossings of the ranges, the OTA's input pair
 
 ## Trim held while the die heats
 
-The trim code is searched at the temperature of each power-up and then kept. In the accelerator the die usually powers up cool and then heats, and the DAC step follows kT/q while the input pair's threshold mismatch does not, so a code far from mid-scale moves the residual offset as the die heats. The error model prints this case over its 200 samples. With the code found at a 27 C power-up kept at 105 C, the error after one-point correction spans -3.31 to +2.50 C at tt (-2.80 to +2.93 C at slow, -3.13 to +3.05 C at fast), and it lies up to 2.7 to 2.8 C away from the error after a fresh power-up at 105 C. The firmware can avoid it by pulsing EN low once the die is at its working temperature, which repeats the search, and reading OUT again once DONE is high.
+The trim code is searched at the temperature of each power-up and then kept. In the accelerator the die usually powers up cool and then heats, and the DAC step follows kT/q while the input pair's threshold mismatch does not, so a code far from mid-scale moves the residual offset as the die heats. The error model prints this case over its 200 samples. With the code found at a 27 C power-up kept at 105 C, the error after one-point correction spans -3.33 to +2.49 C at tt (-2.82 to +2.91 C at slow, -3.14 to +2.98 C at fast), and it lies up to 2.7 C (tt and slow) and 3.7 C (fast) away from the error after a fresh power-up at 105 C. The firmware can avoid it by pulsing EN low once the die is at its working temperature, which repeats the search, and reading OUT again once DONE is high.
 
 ## Plots
 

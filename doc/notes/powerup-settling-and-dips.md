@@ -113,4 +113,4 @@ The points below were written when the bench and the logic changes were in place
 - `handover_settled_at_done` is met at all six points, 24.3 uV at worst (slow, -20 C) against 90 uV.
 - `residual_offset` is met at every corner over its 20 samples (-91.3 to +99.5 uV).
 - `wait_dip_residual` is met (96.3 uV at worst). `search_dip_residual` misses at fast only (244.4 uV, one code; tt -37.7 uV, slow +96.3 uV). It needs the VDD level detector in `ready` described above, which is a change to the plan and waits for its design review.
-- The damping of the loop at slow and -20 C is still unconfirmed, since `stability` finds no operating point there (note on the run-state operating point).
+- The damping of the loop at slow and -20 C was unconfirmed while `stability` found no operating point there. With the point now taken from a power-up (note on the run-state operating point), the clean-clone CI run of c3511b8 gives 86.2 degrees there.

@@ -78,4 +78,4 @@ Open. `psrr_1mhz` is missed at every corner: 27.5 dB at tt and 30.5 dB at fast, 
 - VCASP follows VDD only to 20 %, and the core's cascodes and the 31 fF from VG to pa carry that ripple into the loop. A VCASP referred to VDD at high frequency (a capacitor from VCASP to VDD in the bias block, or a filter there) is the next thing to try.
 - A higher loop gain at 1 MHz needs more bandwidth of the OTA, which the phase margin (80 to 86 degrees where measured) now allows. A smaller Miller capacitor raises abs(1 + T) but, by attempt 6, also raises what N1 leaves on VG.
 
-The 40 dB row therefore stays out of reach for now. Best figures are 27.5 dB at tt and 30.5 dB at fast, 105 C (switch open), and 35.0 dB and 37.6 dB with the switch closed. In the sign-off run of commit 584404f the bench gives 30.4 dB at fast (37.4 dB closed), and at tt and slow it stops because gmin stepping reaches no operating point of the run state (note on the run-state operating point).
+The 40 dB row therefore stays out of reach for now. Best figures are 27.5 dB at tt and 30.5 dB at fast, 105 C (switch open), and 35.0 dB and 37.6 dB with the switch closed. In the sign-off run of commit 584404f the bench gives 30.4 dB at fast (37.4 dB closed), and at tt and slow it stops because gmin stepping reaches no operating point of the run state (note on the run-state operating point). Since the bench takes its point from a power-up (same note), it measures every corner. In the clean-clone CI run of c3511b8, with the Miller capacitor's run switch in a well of its own on NZ, it gives 27.2 dB at tt, 22.2 dB at slow and 30.4 dB at fast with the switch open (34.7, 30.0 and 37.4 dB closed).
