@@ -396,7 +396,7 @@ With every part of the specification built, the sign-off run of commit d26eedf w
 small trials of the closed loop on copies. Six repairs (RV8 to RV13) went into the plan. One reader who had no part in
 them then read them against the specification, the plan and the netlists, without simulating, and reported five
 faults (DR14 to DR18), all taken in. Rows marked not built yet are open, and their figures stand in
-``signoff/pending``.
+``signoff/pending``. RV14 came later, from fast transistors at the low supply, and was reviewed the same way.
 
 .. list-table::
    :header-rows: 1
@@ -497,3 +497,9 @@ faults (DR14 to DR18), all taken in. Rows marked not built yet are open, and the
      - Not built yet. The noise is to be taken from a servoed calibration-state bench, the source ended at the
        hand-over, and the cases run at fast and at slow, 105 C, with their cost stated.
      - None yet.
+   * - RV14
+     - medium
+     - Window -16 to +151 uV at ff, 1.08 V, 105 C; comparator output reset 0.3 V from VMID.
+     - Built: ``latch_coupling`` refers the output to VMID at reset; xn2s 1/8 um; reviewed, switch made a
+       transmission gate.
+     - ``residual_window_high``, ``residual_window_low``, ``residual_offset_fast_low_supply``.

@@ -14,8 +14,8 @@ import offsets  # noqa: E402
 import simulate  # noqa: E402
 from simulate import ROOT, SimulationError  # noqa: E402
 
-CELLS = ["bias", "ready", "core", "resistors", "ota", "trim_dac", "handover", "latch", "divider", "loop_start",
-         "sg13g2_buf_1", "sg13g2_inv_1"]
+CELLS = ["bias", "ready", "core", "resistors", "ota", "trim_dac", "handover", "latch", "latch_coupling", "divider",
+         "loop_start", "sg13g2_buf_1", "sg13g2_inv_1"]
 CURVE_TEMPS = [-20, 0, 27, 60, 85, 105]
 DAC_TEMPS = [-20, 27, 105]
 DAC_CODES = [0, 31, 32, 63]

@@ -2,8 +2,8 @@
 
 * INPUT CAPACITORS
 * Equal 100 fF on both inputs swamp the unequal source capacitances, so the tail's kick-back stays nearly common mode.
-* They return to VDD because INP stays on the OTA output after calibration, where a capacitor to VSS would pull the
-* mirror gates away from VDD at 1 MHz.
+* They return to VDD because INP stays coupled to the OTA output after calibration, where a capacitor to VSS would
+* pull the mirror gates away from VDD at 1 MHz.
 xcip INP VDD cap_cmim w=8.2u l=8.2u
 xcin INN VDD cap_cmim w=8.2u l=8.2u
 

@@ -86,9 +86,11 @@ xo2n VOUT CALB VO2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 * COMPARATOR OUTPUT STAGE
 * While RST is high the first stage is balanced by N1 = ND, and xn2s is diode-connected, so its gate settles to
 * whatever current xp2c carries. The gate is held on xcs through the decision, so the stage starts balanced and only
-* the first stage's current moves N1. VOUT starts at the VGS of xn2s, near VMID.
+* the first stage's current moves N1. VOUT starts at the VGS of xn2s, and latch_coupling refers it to VMID.
+* xn2s is sized so that VOUT rests below NZ at every corner. A level above NZ forward-biases the Miller run switch's
+* well, whose leakage from NC into N1 moved the balance by 28 uV at ff, 1.08 V and 105 C.
 xp2c VOUT N1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA at the load density, small gate on N1
-xn2s VOUT SG VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ strong inversion, VGS near VMID at 1 uA
+xn2s VOUT SG VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VGS 0.37 to 0.54 V over the corners, 8 um long for the stage gain (2 um cut the swing to a third)
 xcs SG VSS cap_cmim w=14u l=14u $ about 0.3 pF holds SG against leakage and switch charge
 xazp AZ RSTB VOUT VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xazn AZ RST VOUT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

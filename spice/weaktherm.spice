@@ -14,7 +14,8 @@ xstart VDD VSS VG NA IBN3 loop_start
 
 * COMPARATOR
 xdivider VDD VSS DIV_EN VMID divider
-xlatch VDD VSS VOTA VMID STROBE CMP latch
+xcoupling VDD VSS VOTA VMID RST LI latch_coupling
+xlatch VDD VSS LI VMID STROBE CMP latch
 
 .ends weaktherm_analog
 

@@ -7,6 +7,7 @@ Error model: decision threshold of the comparator path at the first trial
 .include $ROOT/spice/handover.spice
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/latch.spice
+.include $ROOT/spice/latch_coupling.spice
 
 .param vdd=1.2
 .csparam vdd_c={vdd}
@@ -69,7 +70,8 @@ xdac VDD 0 IREF D0 D1 D2 D3 D4 D5 CAL RDY TP TN trim_dac
 xho VDD 0 VBP VOTA VG CAL CALB handover
 xcg VG 0 cparasitic c=3p
 xdivider VDD 0 DIV_EN VMID divider
-xlatch VDD 0 VOTA VMID STROBE CMP latch
+xcoupling VDD 0 VOTA VMID RST LI latch_coupling
+xlatch VDD 0 LI VMID STROBE CMP latch
 
 .control
 * BISECTION

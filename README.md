@@ -11,7 +11,7 @@ Every block is a hand-written transistor netlist, and the logic is co-simulated 
       bias        core: cascoded PMOS mirror, legs A B OUT  divider      ready
   (beta mult.,      │ A: NA        B: NB         OUT (15/16)  (VMID)    (tail and pair
    start-up)        D1 (1 unit)    R ─ N8 ─ D8    10R           │        replica, RDY)
-     │  │                                          │           latch ◄── STROBE
+     │  │                                          │           latch ◄── STROBE, latch_coupling ◄── VOTA
      │  └─ VBP ─► handover ─► VG ◄─ ota ◄─ NA, NB  └─► OUT       │
      ├─ IB ─► ota, trim_dac ◄─ D0..D5               (2 pF ADC)   CMP
      └─ IB ─► ready ─► RDY ─► weaktherm_cal (SystemVerilog) ◄────┘
@@ -29,6 +29,7 @@ Every block is a hand-written transistor netlist, and the logic is co-simulated 
 | handover | `spice/handover.spice` | Moves VG from VBP to the OTA output at the end of calibration |
 | loop_start | `spice/loop_start.spice` | Kicks NA with 16 nA while the mirror current is below a tenth of its run value, so the loop leaves its zero-current state after the hand-over |
 | latch | `spice/latch.spice` | StrongARM latch with SR output stage |
+| latch_coupling | `spice/latch_coupling.spice` | Couples the OTA output to the latch through 100 fF and ties the latch input to VMID while OTA_RST is high, so each decision reads the output's movement since the reset |
 | divider | `spice/divider.spice` | rppd divider for VMID, off after calibration |
 | weaktherm_cal | `rtl/weaktherm_cal.sv` | Reset, wait, six-bit search with the half-step shift, hand-over and DONE |
 
@@ -55,7 +56,7 @@ The core is about 133 by 157 um. `signoff/core.toml` judges it alone: KLayout DR
 |---|---|---|
 | Reset | while EN or RDY is low | CAL high, both OTA inputs on NA, VG on VBP, DAC reference pre-charged |
 | Synchronise and wait | 2 + 4 | DAC reference settles |
-| Search | 2 a bit | Trial code and OTA_RST on a rising edge, release on the falling edge, STROBE one cycle later, CMP read on the next rising edge |
+| Search | 2 a bit | Trial code and OTA_RST on a rising edge, which also ties the latch input to VMID, release on the falling edge, STROBE one cycle later, CMP read on the next rising edge |
 | Hand-over | 0.5 | CAL falls, VG moves from VBP to the OTA output |
 | Settle | 8 | DONE rises |
 
@@ -170,7 +171,7 @@ CI runs `.ci/run` (also `make check`). It runs `make deps`, `make test` and `mak
 - The mirror offset sigma of the extracted core is 364 uV against 350 uV.
 - Power-up cases whose search runs while the supply is below about 0.96 V end one or more codes off at the fast corner, since ready has no supply level detector.
 - Three rows are missed at one crossing of the ranges each (`doc/crossings.md`). The loop used to oscillate near 3.4 MHz at slow with low-sheet passives (ss, 1.08 V, -20 C, bcs), because the Miller capacitor's PMOS run switch had no overdrive there. The switch's n-well is now tied to its source side, and the loop settles there with 78.1 degrees of margin (design note on the loop oscillating at slow with low-sheet passives).
-- The comparator row is met but sits on its 50 uV limit at 105 C at every corner since the Miller switch's well was tied to NZ. The comparator bench also centres its overdrives on the calibration state's DC balance, while a decision stepped from one side has its threshold up to 57 uV away from it at slow and 105 C, so the comparator row may not show both sides (listed in `signoff/pending`).
+- The calibration state's decision threshold sits within 10 uV of its DC balance from either side at the five points measured (tt, slow, fast, and ss and ff at 1.08 V and 105 C), since `latch_coupling` refers the OTA output to VMID at each reset (design note on the comparator threshold with fast transistors at 1.08 V and 105 C). What is left is the run state's N1 - ND term: N1 sits 11 to 12 mV above ND at 105 C with fast transistors and 23 to 36 mV below it at tt and slow, which puts the search's window about 20 uV off centre. With fast transistors at 1.08 V and 105 C the window is -102 to +65 uV (rows `residual_window_high` and `residual_window_low`).
 - The `.noise` estimate of the OTA is about 88 uV rms at its input from 10 Hz to 1 MHz against a budget of 20 uV, and white across the band. It is taken in the run state, so comparator decisions near a code boundary are likely to be random in silicon, though the calibration state was not analysed (design note on the noise estimate). No row holds noise, and the noiseless transient benches cannot show it.
 - The error model's mismatch error is within its ±3 C row but not within the ±1.5 C stretch row.
 

@@ -92,7 +92,7 @@ These rows of the specification, and rows that the design added, are not met in 
 
 The last three come from a search that runs while the supply is between 0.8 and 0.96 V. The sensor has no supply level detector that would hold or restart the search, so EN should rise only once VDD is within its range. With EN tied to VDD, a supply that ramps in 1 us is met at every corner, and after a slow ramp the sensor should be re-enabled once VDD has settled.
 
-Outside the locked corners, at the crossings of the ranges, the OTA's input pair has 0.140 V of headroom and the trim step reaches 183.6 uV at ff, 1.32 V, 105 C with high-sheet passives, and the comparator needs 100 uV of overdrive at ff, 1.08 V, 105 C.
+Outside the locked corners, at the crossings of the ranges, the OTA's input pair has 0.140 V of headroom and the trim step reaches 183.6 uV at ff, 1.32 V, 105 C with high-sheet passives.
 
 ## Trim held while the die heats
 
