@@ -157,18 +157,22 @@ class Bench:
 
     # TRIM, OTA AND NOISE
     def dac(self):
-        names = [f"offset_{name(t)}_{code}" for t in DAC_TEMPS for code in DAC_CODES] + ["offset_27_32_shifted"]
+        names = [f"offset_{name(t)}_{code}" for t in DAC_TEMPS for code in DAC_CODES]
+        names += [f"offset_{name(t)}_32_shifted" for t in DAC_TEMPS]
         figures = self.project_deck("dac", "tb/model_dac.spice", names)
         middle = [(figures[f"offset_{name(t)}_31"] + figures[f"offset_{name(t)}_32"]) / 2 for t in DAC_TEMPS]
         lsb = [(figures[f"offset_{name(t)}_63"] - figures[f"offset_{name(t)}_0"]) / 63 for t in DAC_TEMPS]
         if min(lsb) <= 0:
             raise SimulationError("the DAC's offset does not rise with the code")
-        per_shift = (figures["offset_27_32_shifted"] - figures["offset_27_32"]) / 100e-6
-        return middle, lsb, figures["offset_27_32"], per_shift
+        offset_32 = [figures[f"offset_{name(t)}_32"] for t in DAC_TEMPS]
+        per_shift = [(figures[f"offset_{name(t)}_32_shifted"] - figures[f"offset_{name(t)}_32"]) / 100e-6
+                     for t in DAC_TEMPS]
+        return middle, lsb, offset_32, per_shift
 
-    def comparator(self):
+    def comparator(self, temp_c):
         names = ["clears_at_low", "clears_at_high", "decision_shift_v"]
-        return self.project_deck("comparator", "tb/model_comparator.spice", names)
+        return self.project_deck(f"comparator_{name(temp_c)}", "tb/model_comparator.spice", names,
+                                 {"comparator_temp": temp_c})
 
     def ota(self):
         names = ["ota_offset_uv_low", "ota_offset_uv_high", "ota_vdd_low", "ota_vdd_high", "ota_noise_uv"]
@@ -214,10 +218,14 @@ def main():
     mismatch = bench.core_mismatch(nominal)
     ota_offsets = bench.ota_mismatch()
     middle, lsb, offset_32, per_shift = bench.dac()
-    decision = bench.comparator()
-    threshold = offsets.decision_threshold(offset_32, per_shift, decision["decision_shift_v"],
-                                           decision["clears_at_low"], decision["clears_at_high"])
-    trim = error_model.Trim(DAC_TEMPS, middle, lsb, threshold)
+    # The decision threshold follows the run state's N1 - ND, which changes with temperature, so it is found at each
+    # of the DAC bench's temperatures. The three decks run side by side, each ngspice on one thread.
+    with ThreadPoolExecutor(max_workers=len(DAC_TEMPS)) as comparators:
+        decisions = list(comparators.map(bench.comparator, DAC_TEMPS))
+    thresholds = [offsets.decision_threshold(offset, shift, decision["decision_shift_v"], decision["clears_at_low"],
+                                             decision["clears_at_high"])
+                  for offset, shift, decision in zip(offset_32, per_shift, decisions)]
+    trim = error_model.Trim(DAC_TEMPS, middle, lsb, thresholds)
     ota = bench.ota()
     noise = bench.core_noise(nominal)
 
@@ -243,7 +251,8 @@ def main():
     for t in DAC_TEMPS:
         show(f"lsb_{name(t)}_uv".replace("-", "m"), 1e6 * trim.step(t))
         show(f"offset_mid_{name(t)}_uv".replace("-", "m"), 1e6 * trim.offset_mid[DAC_TEMPS.index(t)])
-    show("comparator_threshold_uv", 1e6 * threshold)
+    for t, threshold in zip(DAC_TEMPS, thresholds):
+        show(f"comparator_threshold_{name(t)}_uv".replace("-", "m"), 1e6 * threshold)
     show("sigma_dtmos_uv", 1e6 * sigma_dtmos)
     show("sigma_mirror_uv", 1e6 * sigma_mirror)
     for leg, sigma in zip(("a", "b", "out"), sigma_legs):
@@ -303,12 +312,12 @@ def main():
     show("held_trim_shift_c", np.max(held_105 - fresh_105))
 
     # TRIM DECISIONS
-    # The threshold is measured at 27 C alone. A nominal margin of a few microvolts leaves the code, and with it one
-    # LSB of residual, open between two neighbours.
+    # A nominal margin of a few microvolts leaves the code, and with it one LSB of residual, open between two
+    # neighbours, since the bisection ends on an interval of 1.9 uV.
     for t in DAC_TEMPS:
         code = trim.search(t, 0.0)
-        margin = min(threshold - trim.calibration_offset(t, code, 0.0),
-                     trim.calibration_offset(t, code + 1, 0.0) - threshold)
+        margin = min(trim.threshold(t) - trim.calibration_offset(t, code, 0.0),
+                     trim.calibration_offset(t, code + 1, 0.0) - trim.threshold(t))
         show(f"nominal_code_{name(t)}".replace("-", "m"), code)
         show(f"trim_decision_margin_{name(t)}_uv".replace("-", "m"), 1e6 * margin)
         for shift, side in ((-1, "below"), (1, "above")):

@@ -15,14 +15,17 @@ def interpolate(temps_c, values, temp_c):
 class Trim:
     """The search and its residual. offset_mid is the calibration-state offset NA - NB at the middle of the codes,
     half step included, and lsb the mean step, both from the DAC bench at three temperatures. A trial code is kept
-    while its offset is not above the comparator's decision threshold."""
+    while its offset is not above the comparator's decision threshold, one figure or one at each temperature."""
 
     def __init__(self, temps_c, offset_mid, lsb, threshold=0.0):
         self.temps_c, self.offset_mid, self.lsb = list(temps_c), list(offset_mid), list(lsb)
-        self.threshold = threshold
+        self.thresholds = list(np.broadcast_to(np.asarray(threshold, dtype=float), (len(self.temps_c),)))
 
     def step(self, temp_c):
         return interpolate(self.temps_c, self.lsb, temp_c)
+
+    def threshold(self, temp_c):
+        return interpolate(self.temps_c, self.thresholds, temp_c)
 
     def calibration_offset(self, temp_c, code, ota_offset):
         return interpolate(self.temps_c, self.offset_mid, temp_c) + ota_offset + (code - MIDDLE) * self.step(temp_c)
@@ -30,7 +33,7 @@ class Trim:
     def search(self, temp_c, ota_offset):
         """Code kept by the search: the highest whose calibration-state offset is not above the threshold."""
         start = interpolate(self.temps_c, self.offset_mid, temp_c) + ota_offset
-        return np.clip(np.floor(MIDDLE + (self.threshold - start) / self.step(temp_c)), 0, CODES - 1)
+        return np.clip(np.floor(MIDDLE + (self.threshold(temp_c) - start) / self.step(temp_c)), 0, CODES - 1)
 
     def residual(self, temp_c, code, ota_offset):
         """Residual r = NB - NA in the run state, where the half step is off: within LSB/2 of minus the threshold

@@ -11,6 +11,8 @@ Error model: decision threshold of the comparator path at the first trial
 
 .param vdd=1.2
 .csparam vdd_c={vdd}
+.param comparator_temp=27
+.csparam comparator_temp_c={comparator_temp}
 
 * CALIBRATION STATE AT CODE 32
 * The comparator bench's sequence without the core and the bias block: the previous trial's reset and strobe, then
@@ -76,7 +78,8 @@ xlatch VDD 0 LI VMID STROBE CMP latch
 .control
 * BISECTION
 * The threshold shift of the NA input device at which the decision turns, from +-60 uV in six halvings.
-option temp=27
+set comparator_temp = "$&comparator_temp_c"
+option temp=$comparator_temp
 save v(CMP)
 let half = vdd_c / 2
 set half = "$&half"

@@ -64,8 +64,11 @@ bmid MID 0 v={vdd}/2
 
 * OPERATING POINT
 * Starting levels for the OTA's inner nodes. Without them the first point at slow and 27 C did not converge.
+* In run SG and AZ sit at VSS, NZ and NC at N1 and NS near 0.15 V. With xn2s 1 um wide, gmin stepping without
+* these levels ended in NaN at code 7 at tt and -20 C, and with only SG and AZ at code 32 of a slow mismatch draw.
 .nodeset v(xota.N1)={vdd-0.45} v(xota.ND)={vdd-0.45} v(xota.G2)={vdd-0.45} v(xota.TAIL)=0.6 v(TP)=0.12 v(TN)=0.12
 .nodeset v(xota.VCASN)=0.35 v(xota.VX)=0.12 v(xota.VBO)=0.33 v(xota.VBF)=0.33 v(xota.VCO)=0.65 v(VOUT)={vdd/2} v(xota.VO2)={vdd/2}
+.nodeset v(xota.SG)=0 v(xota.AZ)=0 v(xota.NZ)={vdd-0.45} v(xota.NC)={vdd-0.45} v(xota.NS)=0.15
 efb NBS NA MID VOUT 1
 rnb NBS NB 10k
 
@@ -118,9 +121,8 @@ foreach tc -20 27 105
 end
 
 * INPUT DEVICE SHIFT
-* Code 32 at 27 C again with 100 uV on the threshold of the NA input device, which converts the comparator's
-* decision threshold, found as such a shift, to this bench's offset.
-option temp=27
+* Code 32 at each temperature again with 100 uV on the threshold of the NA input device, which converts the
+* comparator's decision threshold, found as such a shift, to this bench's offset.
 alter vd0 dc = 0
 alter vd1 dc = 0
 alter vd2 dc = 0
@@ -128,8 +130,12 @@ alter vd3 dc = 0
 alter vd4 dc = 0
 alter vd5 dc = $vsup
 alter @n.xota.xpa.nsg13_lv_pmos[delvto] = 100e-6
-op
-let offset = v(NA) - v(NB)
-echo "offset_27_32_shifted = $&offset"
+foreach tc -20 27 105
+  option temp=$tc
+  op
+  let offset = v(NA) - v(NB)
+  echo "offset_{$tc}_32_shifted = $&offset"
+  destroy
+end
 .endc
 .end

@@ -107,6 +107,15 @@ def test_trim_keeps_the_code_at_the_threshold():
     assert error_model.Trim([-20, 27, 105], [-90.1e-6] * 3, [171.5e-6] * 3).search(105, 0.0) == 32
 
 
+def test_trim_threshold_at_each_temperature():
+    trim = error_model.Trim([-20, 27, 105], [-90.1e-6] * 3, [171.5e-6] * 3, [-22e-6, -21e-6, 3e-6])
+    assert trim.threshold(27) == pytest.approx(-21e-6)
+    assert trim.search(27, 0.0) == 31
+    assert trim.search(105, 0.0) == 32
+    with pytest.raises(ValueError):
+        error_model.Trim([-20, 27, 105], [-90.1e-6] * 3, [171.5e-6] * 3, [0.0, 0.0])
+
+
 # COMPARATOR THRESHOLD
 def test_decision_threshold_of_both_signs():
     assert offsets.decision_threshold(-27.6e-6, -1.0, -6.6e-6, 1, 0) == pytest.approx(-21.0e-6)

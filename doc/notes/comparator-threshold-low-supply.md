@@ -76,3 +76,9 @@ The window is now -102 to +65 uV, 19 uV below centre by the N1 - ND term. At the
 ## Power-up cases at a low supply
 
 `powerup_cases` with attempt 3 (`signoff sim` at tt, slow and fast) meets `en_tied_slow_ramp_residual` (worst -114.5 uV at fast, 242.3 uV before) and `planted_offset_residual` (worst -103.2 uV at fast, 410.1 uV before), whose searches run while the supply ramps through 0.8 to 0.96 V. `search_dip_residual` meets at slow (96.3 uV) and fast (64.0 uV), where it missed with 242.3 uV before, but it now misses at tt with 224.4 uV, one code. There the last trial's OTA_RST falls at 22.5 us, while VDD returns from 0.8 to 1.2 V in 1 us. The OTA output follows the supply up by 0.37 V, LI stands 51 mV above VMID at the strobe, and bit 0 is cleared. A decision taken on a supply ramp of 0.4 V/us is not set by the comparator's threshold, and a supply level condition in `ready` (the plan's RV11) is still the repair for it. The row stays in the pending list.
+
+## Operating points after the change
+
+In the clean-clone CI run of commit 2aa7588 the `dac` bench found no operating point at tt and at slow, both at -20 C (codes 7 and 9): gmin stepping, source stepping and the transient operating point all ended in NaN, so the three trim rows had no value there. Nothing in the DAC bench's run state had changed but the size of xn2s, which is off in run. With the levels of SG and AZ (VSS), NZ and NC (N1) and NS given as nodesets, every code at the nine points and every mismatch draw of `trim_carry_step` solves by gmin stepping again, none reaching source stepping, and `tb/model_dac.spice` has the same nodesets. SG and AZ alone fixed tt but broke code 32 of a slow mismatch draw.
+
+The `comparator` bench at the crossing slow_bcs (ss, 1.08 V, -20 C, bcs passives) stops the same way: the balance's operating points end in NaN. Nodesets for the comparator stage and LI fixed the balance there, with the same balance at the twelve other points tried, but two of the eight trials' transient operating points still ended in NaN. The same with itl1 = 400, with a `reset` before each trial, and without `noopiter` (which found another balance) did not help, so the deck was left as it was. The power-up at the same point calibrates with a residual of -12.4 uV. The comparator row at slow_bcs stays in the pending list as not measured.
