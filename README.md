@@ -72,7 +72,7 @@ V = G (kT/q [ln 8 + c(T)] + v_dt + v_m + r)
 |---|---|
 | G, c(T) | closed core loop with a secant search on VG standing for the OTA, -20 to 105 C (`tb/model_core.spice`) |
 | v_dt, v_m | thirty mismatch draws of the extracted core, the pair at equal feeds and the three legs at the loop's gate voltage, over temperature |
-| r | OTA and DAC at codes 0, 31, 32 and 63 at -20, 27 and 105 C (`tb/model_dac.spice`), thirty mismatch draws of the OTA's offset, and the comparator path's decision threshold (`tb/model_comparator.spice`) |
+| r | OTA and DAC at codes 0, 31, 32 and 63 at -20, 27 and 105 C (`tb/model_dac.spice`), thirty mismatch draws of the OTA's offset, and the comparator path's decision threshold at the same three temperatures (`tb/model_comparator.spice`) |
 | supply gain | core loop at 1.08 and 1.32 V and the OTA's offset against VDD (`tb/model_ota.spice`) |
 | noise | `.noise` of the OTA and of the core loop, printed as an estimate (`tb/model_ota.spice`, `tb/model_core_noise.spice`) |
 
@@ -84,32 +84,32 @@ The model calibrates afresh at 27 C and at each temperature, draws 200 samples w
 
 ## Results
 
-The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ran it on a clean clone of commit c3511b8 with an empty HOME on 2026-12-26 (verdict SIGNOFF OPEN; the whole of CI took 1754 s on 8 cores). Worst means the worst value over the row's corners, temperatures and samples. The last column says whether the core in that bench is the extraction of the drawn core, whether the bench has no core in it and runs its blocks from their schematics, or whether the figure comes from the error model or the logic; every block other than the core is a schematic everywhere. Rows marked own row are the project's rows beside the specification's.
+The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ran it on a clean clone of commit 3b62f6e with an empty HOME on 2026-12-26 (verdict SIGNOFF OPEN; the whole of CI took 5500 s on 8 cores). Worst means the worst value over the row's corners, temperatures and samples. The last column says whether the core in that bench is the extraction of the drawn core, whether the bench has no core in it and runs its blocks from their schematics, or whether the figure comes from the error model or the logic; every block other than the core is a schematic everywhere. Rows marked own row are the project's rows beside the specification's.
 
 | Row | Limit | Worst | Status | Core |
 |---|---|---|---|---|
-| Residual offset, 20 samples a corner (`residual_offset`) | ±150 uV | -93.49 uV, fast, sample 1 | met | extracted core |
+| Residual offset, 20 samples a corner (`residual_offset`) | ±150 uV | -133.4 uV, fast, sample 16 | met | extracted core |
 | Calibration time (`calibration_time`) | ≤ 40 us | 32.51 us, slow | met | extracted core |
-| Temperature error, one-point corrected, -20 and 105 C (`temperature_error`) | ±1.5 C | 0.4566 C, fast 105 C | met | extracted core |
-| Temperature error at 85 C, fast (own row) (`temperature_error_hot_middle`) | ±1.5 C | 1.193 C, fast 85 C | met | extracted core |
+| Temperature error, one-point corrected, -20 and 105 C (`temperature_error`) | ±1.5 C | -0.5539 C, tt 105 C | met | extracted core |
+| Temperature error at 85 C, fast (own row) (`temperature_error_hot_middle`) | ±1.5 C | 0.3263 C, fast 85 C | met | extracted core |
 | Supply shift, 1.08 to 1.32 V (`supply_shift`) | ≤ 0.5 C | 0.3025 C, fast | met | extracted core |
-| Supply rejection at 1 MHz (`psrr_1mhz`) | ≥ 40 dB | 22.20 dB, slow (tt 27.16 dB, fast 30.37 dB) | missed | extracted core |
-| Supply current, typical (`supply_current`) | ≤ 25 uA | 21.21 uA, tt | met | extracted core |
-| Output at typical, 27 C (`output_typical`) | 0.51 to 0.57 V | 0.5406 V, tt | met | extracted core |
-| Temperature error under mismatch, 200 samples (`temperature_error_mismatch`) | ±3 C | +2.471 C, fast | met | model |
-| Same, stretch (`temperature_error_mismatch_stretch`) | ±1.5 C | +2.471 C, fast | missed (stretch) | model |
-| Model against transistors at tt (`model_agreement`) | ≤ 0.3 C | 0.0083 C | met | model and extracted core |
+| Supply rejection at 1 MHz (`psrr_1mhz`) | ≥ 40 dB | 22.18 dB, slow (tt 27.12 dB, fast 30.33 dB) | missed | extracted core |
+| Supply current, typical (`supply_current`) | ≤ 25 uA | 21.22 uA, tt | met | extracted core |
+| Output at typical, 27 C (`output_typical`) | 0.51 to 0.57 V | 0.5419 V, tt | met | extracted core |
+| Temperature error under mismatch, 200 samples (`temperature_error_mismatch`) | ±3 C | -2.143 C, tt | met | model |
+| Same, stretch (`temperature_error_mismatch_stretch`) | ±1.5 C | -2.143 C, tt | missed (stretch) | model |
+| Model against transistors at tt (`model_agreement`) | ≤ 0.3 C | 0.0186 C | met | model and extracted core |
 | Logic bench failures (`logic_bench`) | 0 | 0 | met | RTL |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | met | RTL |
 | Flow violations (`flow_violations`) | 0 | 0 | met | routed logic |
 | Setup slack, slow and fast, 5 % derate (`flow_setup_slack`) | ≥ 0 ns | 48.38 ns | met | routed logic |
 | Hold slack, slow and fast, 5 % derate (`flow_hold_slack`) | ≥ 0 ns | 0.129 ns, fast | met | routed logic |
-| Uncorrected reading (`output_ptat`) | ±10 C | 5.786 C, fast | met | extracted core |
+| Uncorrected reading (`output_ptat`) | ±10 C | 5.787 C, fast | met | extracted core |
 | Trim step, smallest (`trim_step_min`) | ≥ 105 uV | 108.3 uV, slow -20 C | met | schematic |
-| Trim step, largest (`trim_step_max`) | ≤ 180 uV | 179.5 uV, fast 105 C | met | schematic |
+| Trim step, largest (`trim_step_max`) | ≤ 180 uV | 179.3 uV, fast 105 C | met | schematic |
 | Trim range (`trim_range`) | ≥ 3.3 mV | 3.323 mV, slow -20 C | met | schematic |
 | Trim step 31 to 32, 20 samples at tt and fast (own row) (`trim_carry_step`) | ≥ 0 uV | 92.25 uV, tt, sample 4 | met | schematic |
-| Loop phase margin, nine points (`loop_phase_margin`) | ≥ 45° | 79.97°, fast -20 C | met | extracted core |
+| Loop phase margin, nine points (`loop_phase_margin`) | ≥ 45° | 80.11°, fast -20 C | met | extracted core |
 | Bias start-up (`bias_startup`) | ≤ 10 us | 3.976 us, slow | met | extracted core |
 | Loop start-up from VG at VDD (`loop_startup`) | ≤ 20 us | 15.20 us, slow | met | extracted core |
 | Loop start-up at -20 and 105 C (own row) (`loop_startup_temperature`) | ≤ 20 us | 15.20 us, slow -20 C | met | extracted core |
@@ -117,21 +117,24 @@ The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ra
 | DTMOS pair one-point error, -20 to 105 C (own row) (`pair_one_point`) | ±0.3 C | 0.6542 C, fast 85 C | missed | extracted core |
 | DTMOS pair offset sigma, 20 samples (own row) (`core_pair_offset_sigma`) | ≤ 400 uV | 331.6 uV, tt | met | extracted core |
 | Mirror offset sigma, 20 samples (own row) (`core_mirror_offset_sigma`) | ≤ 350 uV | 363.6 uV, tt | missed | extracted core |
-| Comparator overdrive, -20 and 105 C (own row) (`comparator_overdrive`) | ≤ 50 uV | 50 uV, 105 C at every corner (on the limit) | met | extracted core |
+| Comparator overdrive, -20 and 105 C (own row) (`comparator_overdrive`) | ≤ 50 uV | 10 uV at every corner, -20 and 105 C | met | extracted core |
 | OTA input pair VSD (own row) (`ota_pair_headroom`) | ≥ 0.15 V | 0.158 V, fast | met | schematic |
 | OTA sink VDS (own row) (`ota_sink_headroom`) | ≥ 4.5 UT | 4.717 UT, slow | met | schematic |
 | Span of NB - NA over the power-up's last 5 us, 20 samples a corner (own row) (`residual_settled`) | ≤ 9 uV | 0.832 uV, slow, sample 14 | met | extracted core |
-| OUT settled at DONE after the hand-over (own row) (`handover_settled_at_done`) | ≤ 90 uV | 21.5 uV, slow -20 C | met | extracted core |
+| Residual offset, fast transistors at 1.08 V and 105 C, 20 samples (own row) (`residual_offset_fast_low_supply`) | ±150 uV | -136.6 uV, sample 16 | met | extracted core |
+| Highest residual over a planted offset swept across one trim step there, nominal sample (own row) (`residual_window_high`) | ±150 uV | +64.52 uV | met | extracted core |
+| Lowest residual over the same sweep (own row) (`residual_window_low`) | ±150 uV | -102.1 uV | met | extracted core |
+| OUT settled at DONE after the hand-over (own row) (`handover_settled_at_done`) | ≤ 90 uV | 21.3 uV, slow -20 C | met | extracted core |
 | EN tied, 1 us ramp (own row) (`en_tied_fast_ramp_residual`) | ±150 uV | 96.32 uV, slow | met | extracted core |
-| EN tied, 100 us ramp (own row) (`en_tied_slow_ramp_residual`) | ±150 uV | 242.3 uV, fast | missed | extracted core |
+| EN tied, 100 us ramp (own row) (`en_tied_slow_ramp_residual`) | ±150 uV | -114.5 uV, fast | met | extracted core |
 | EN pulse (own row) (`en_pulse_residual`) | ±150 uV | 96.32 uV, slow | met | extracted core |
-| Supply dip after DONE (own row) (`supply_dip_residual`) | ±150 uV | 96.32 uV, slow | met | extracted core |
-| Supply dip to 0.8 V in the wait (own row) (`wait_dip_residual`) | ±150 uV | 96.32 uV, slow | met | extracted core |
-| Supply dip to 0.8 V in the search (own row) (`search_dip_residual`) | ±150 uV | 242.3 uV, fast | missed | extracted core |
-| Planted ±2.5 mV offset, 100 us ramp (own row) (`planted_offset_residual`) | ±150 uV | 410.1 uV, fast -2.5 mV planted | missed | extracted core |
-| Planted +2.5 mV, code shift (own row) (`planted_offset_code_shift_up`) | 13 to 24 codes | 24 codes, slow +2.5 mV planted | met | extracted core |
-| Planted -2.5 mV, code shift (own row) (`planted_offset_code_shift_down`) | -24 to -13 codes | -22 codes, slow -2.5 mV planted | met | extracted core |
-| Calibration time of the slow mismatch samples, sample 16 among them (own row) (`slow_sample16_calibrates`) | ≤ 40 us | 33.5 us, slow, sample 7 | met | extracted core |
+| Supply dip after DONE (own row) (`supply_dip_residual`) | ±150 uV | 93.42 uV, tt | met | extracted core |
+| Supply dip to 0.8 V in the wait (own row) (`wait_dip_residual`) | ±150 uV | -114.5 uV, fast | met | extracted core |
+| Supply dip to 0.8 V in the search (own row) (`search_dip_residual`) | ±150 uV | 224.4 uV, tt | missed | extracted core |
+| Planted ±2.5 mV offset, 100 us ramp (own row) (`planted_offset_residual`) | ±150 uV | -103.2 uV, fast +2.5 mV planted | met | extracted core |
+| Planted +2.5 mV, code shift (own row) (`planted_offset_code_shift_up`) | 13 to 24 codes | 23 codes, slow +2.5 mV planted | met | extracted core |
+| Planted -2.5 mV, code shift (own row) (`planted_offset_code_shift_down`) | -24 to -13 codes | -23 codes, slow -2.5 mV planted | met | extracted core |
+| Calibration time of the slow mismatch samples, sample 16 among them (own row) (`slow_sample16_calibrates`) | ≤ 40 us | 33.5 us, slow, sample 5 | met | extracted core |
 | ADC track time to 90 uV from 0 V or VDD (own row) (`adc_track_time`) | ≤ 10 us | 9.024 us, slow 105 C | met | resistors schematic, output leg as a source |
 
 At every corner the model's sigmas at tt are 286 uV for the DTMOS pair, 328 uV for the mirror and 614 uV for the OTA before trim, over thirty draws each. On the core alone, `signoff run signoff/core.toml` in the same CI run gave SIGNOFF PASS: DRC clean, LVS matching 24 devices and 8 ports, the output leg's current at 0.9375 of leg A's at all three corners (row `out_leg_ratio`, 0.933 to 0.942), and the planted layout fault caught at 0.875. In the whole sensor's run the three planted faults were caught: the start-up switch drawn at minimum length by `loop_start_leakage` (2.01 nA, fast, 105 C), RDY left out of the logic's reset by `logic_bench`, and the mirror drawn at 1.5 um instead of 5 um by `temperature_error_mismatch` at every corner.
@@ -169,9 +172,9 @@ CI runs `.ci/run` (also `make check`). It runs `make deps`, `make test` and `mak
 - The stability and supply rejection benches take the loop's run-state point from a power-up and refuse it unless the loop has settled in regulation (design note on the run-state operating point), so the phase margin is measured at all nine points (80.0 to 89.7 degrees) and the rejection at all three corners.
 - The DTMOS pair alone misses its one-point row at the fast corner between 60 and 100 C (+0.65 C at 85 C), while the whole sensor's error at 85 C is within its limit (row `temperature_error_hot_middle`).
 - The mirror offset sigma of the extracted core is 364 uV against 350 uV.
-- Power-up cases whose search runs while the supply is below about 0.96 V end one or more codes off at the fast corner, since ready has no supply level detector.
-- Three rows are missed at one crossing of the ranges each (`doc/crossings.md`). The loop used to oscillate near 3.4 MHz at slow with low-sheet passives (ss, 1.08 V, -20 C, bcs), because the Miller capacitor's PMOS run switch had no overdrive there. The switch's n-well is now tied to its source side, and the loop settles there with 78.1 degrees of margin (design note on the loop oscillating at slow with low-sheet passives).
-- The calibration state's decision threshold sits within 10 uV of its DC balance from either side at the five points measured (tt, slow, fast, and ss and ff at 1.08 V and 105 C), since `latch_coupling` refers the OTA output to VMID at each reset (design note on the comparator threshold with fast transistors at 1.08 V and 105 C). What is left is the run state's N1 - ND term: N1 sits 11 to 12 mV above ND at 105 C with fast transistors and 23 to 36 mV below it at tt and slow, which puts the search's window about 20 uV off centre. With fast transistors at 1.08 V and 105 C the window is -102 to +65 uV (rows `residual_window_high` and `residual_window_low`).
+- A dip of VDD to 0.8 V during the search ends one code off at tt (`search_dip_residual`, 224.4 uV): the last decision falls on the supply's return ramp, and ready has no supply level detector that would restart the search. The slow-ramp and planted-offset cases, whose searches run at 0.8 to 0.96 V, are met at every corner.
+- Two rows are missed and the comparator's row is not measured, each at one crossing of the ranges (`doc/crossings.md`); at ss, 1.08 V, -20 C with low-sheet passives the comparator bench finds no operating point. The loop used to oscillate near 3.4 MHz at slow with low-sheet passives (ss, 1.08 V, -20 C, bcs), because the Miller capacitor's PMOS run switch had no overdrive there. The switch's n-well is now tied to its source side, and the loop settles there with 78.1 degrees of margin (design note on the loop oscillating at slow with low-sheet passives).
+- The calibration state's decision threshold sits within 10 uV of its DC balance from either side at the five points measured (tt, slow, fast, and ss and ff at 1.08 V and 105 C), since `latch_coupling` refers the OTA output to VMID at each reset (design note on the comparator threshold with fast transistors at 1.08 V and 105 C). What is left is the run state's N1 - ND term: N1 sits 11 to 12 mV above ND at 105 C with fast transistors and 23 to 36 mV below it at tt and slow, which puts the search's window about 20 uV off centre. With fast transistors at 1.08 V and 105 C the window is -102 to +65 uV (rows `residual_window_high` and `residual_window_low`). Because that term changes with temperature, the error model finds the threshold at -20, 27 and 105 C (design note on the trim decision in the error model).
 - The `.noise` estimate of the OTA is about 88 uV rms at its input from 10 Hz to 1 MHz against a budget of 20 uV, and white across the band. It is taken in the run state, so comparator decisions near a code boundary are likely to be random in silicon, though the calibration state was not analysed (design note on the noise estimate). No row holds noise, and the noiseless transient benches cannot show it.
 - The error model's mismatch error is within its ±3 C row but not within the ±1.5 C stretch row.
 

@@ -34,21 +34,21 @@ Every row printed by the benches is listed, met or missed. The benches `ready` a
 | loop_startup | loop_start_leakage, at most 0.7 nA | 5.3e-7 | 0.096 | 0.0015 | 5.8e-7 | 0.085 |
 | stability | loop_phase_margin, at least 45 deg | 98.1 | 81.1 | 88.1 | 75.8 | 87.5 |
 | powerup | calibration_time, at most 40 us | 32.51 | 28.50 | 30.50 | 29.51 | 30.50 |
-| powerup | residual, nominal, within 150 uV | 96.3 | 66.6 | 107.8 | 97.3 | 31.7 |
+| powerup | residual, nominal, within 150 uV | 96.3 | 64.5 | 104.3 | -12.4 | 28.4 |
 | powerup | residual span over the last 5 us, at most 9 uV | 0.71 | 0.25 | 1.14 | 0.09 | 1.10 |
 | powerup | output, V; uncorrected reading, C | 0.4534; -0.14 | 0.6875; 5.49 | 0.6775; -0.08 | 0.4582; 2.55 | 0.6797; 1.15 |
-| comparator | comparator_overdrive, at most 50 uV | 10 | **100, missed** | 10 | 10 | 10 |
+| comparator | comparator_overdrive, at most 50 uV | 10 | 10 | 10 | **not measured** | 10 |
 
-The latch bench tries 50 uV as its smallest overdrive, so 50 means that every overdrive it tries is decided. The power-up runs are the nominal sample only, so `residual_offset` and `residual_settled`, which hold 20 mismatch samples at the locked corners, are listed here by the nominal figure.
+The comparator row and the power-up's nominal residual come from the tree with `latch_coupling` (design note on the comparator threshold with fast transistors at 1.08 V and 105 C), run on 2026-12-26 by `signoff sim` with the core from its schematic: `comparator` and `powerup` at slow_hot_high, slow_bcs and fast_wcs, `comparator` at the fast corner with VDD at 1.08 V for fast_low, and the `offset_window` run with nothing planted for the fast_low residual. The slow column of both rows is the locked slow corner of the CI run recorded in the README. The latch bench tries 50 uV as its smallest overdrive, so 50 means that every overdrive it tries is decided. The power-up runs are the nominal sample only, so `residual_offset` and `residual_settled`, which hold 20 mismatch samples at the locked corners, are listed here by the nominal figure.
 
 ## Misses
 
-Three rows are missed, each at one point. They stand in the pending list as rows of the crossings configuration (`crossings:spec:ROW`), since none of them was mended.
+Two rows are missed and one is not measured, each at one point. They stand in the pending list as rows of the crossings configuration (`crossings:spec:ROW`), since none of them was mended.
 
 - `ota_pair_headroom` at fast_wcs, 0.140 V (0.158 V at the locked fast corner). The same point gives the lowest NA at the end of the `ready` bench (0.260 V against 0.299 V at fast_low) and the lowest leg current in `pair` (2.41 uA against 2.98 uA at fast_low), so the input common mode is the likely cause; this was read from the logs and not probed further. The fold level referred to the tail is where the fast corner was mended (design note on the OTA pair's headroom).
 - `trim_step_max` at fast_wcs, 183.6 uV. Over the five points the step spans 108.3 to 183.6 uV, a ratio of 1.70 against the 1.71 that the two step limits allow, and `trim_range` at slow, -20 C (3.323 mV against 3.3 mV) leaves no room to scale the step down. A narrower span needs a step that tracks the pair's gm over the passives as well as over the transistors (design note on the trim step span).
-- `comparator_overdrive` at fast_low, 100 uV: the 50 uV step is not decided the right way at ff, 105 C and 1.08 V. The `ota` bench gives its lowest open-loop gain of the five points there, 86.0 dB against 88.6 to 95.1 dB; whether that is the cause was not probed.
+- `comparator_overdrive` at slow_bcs is not measured: the bench's operating points end in NaN there, for the balance and, with nodesets for the comparator stage, for two of its eight trials (design note on the comparator threshold with fast transistors at 1.08 V and 105 C). The power-up at the same point calibrates in 29.51 us with a residual of -12.4 uV and a span of 0.09 uV.
 
 ## The loop at slow_bcs
 
-In the run of 2026-12-25 the loop oscillated at slow_bcs (ss, 1.08 V, -20 C, bcs passives): OUT swung between 0.290 and 0.461 V near 3.4 MHz in `loop_startup`, and the whole power-up oscillated there after the hand-over. The Miller capacitor's run switch, a PMOS whose source sits one VSG below VDD, had no overdrive there, so the Miller branch opened. An NMOS beside it, which made it a transmission gate, was the repair in this run (design note on the loop oscillating at slow with low-sheet passives). In this run the loop settles there in 4.75 us with 75.8 degrees of margin, and the power-up calibrates in 29.51 us with a residual of 97.3 uV and a span of 0.09 uV over its last 5 us. The NMOS made whole-circuit runs stop on a time step too small, so the switch's n-well is now tied to NZ instead. With that switch, `stability` and `loop_startup` re-run there on 2026-12-26 give 78.1 degrees and 4.73 us, and `powerup` calibrates in 29.51 us with a residual of 97.3 uV, OUT at 0.4582 V and a span of 0.09 uV. The same re-run of `stability` and `loop_startup` at the other crossings of the table gives 81.3 degrees and 1.37 us at fast_low, 87.7 degrees and 5.16 us at slow_hot_high and 87.4 degrees and 3.33 us at fast_wcs; the slow point is the locked slow corner, which CI runs. The other benches were not re-run with the well-tied switch. The case is held at that point by the locked rows `loop_startup`, `loop_phase_margin`, `calibration_time` and `residual_offset` and the own row `residual_settled`, which the crossings configuration includes.
+In the run of 2026-12-25 the loop oscillated at slow_bcs (ss, 1.08 V, -20 C, bcs passives): OUT swung between 0.290 and 0.461 V near 3.4 MHz in `loop_startup`, and the whole power-up oscillated there after the hand-over. The Miller capacitor's run switch, a PMOS whose source sits one VSG below VDD, had no overdrive there, so the Miller branch opened. An NMOS beside it, which made it a transmission gate, was the repair in this run (design note on the loop oscillating at slow with low-sheet passives). In this run the loop settles there in 4.75 us with 75.8 degrees of margin, and the power-up calibrates in 29.51 us with a residual of 97.3 uV and a span of 0.09 uV over its last 5 us. The NMOS made whole-circuit runs stop on a time step too small, so the switch's n-well is now tied to NZ instead. With that switch, `stability` and `loop_startup` re-run there on 2026-12-26 give 78.1 degrees and 4.73 us, and `powerup` calibrates in 29.51 us with a residual of 97.3 uV, OUT at 0.4582 V and a span of 0.09 uV. The same re-run of `stability` and `loop_startup` at the other crossings of the table gives 81.3 degrees and 1.37 us at fast_low, 87.7 degrees and 5.16 us at slow_hot_high and 87.4 degrees and 3.33 us at fast_wcs; the slow point is the locked slow corner, which CI runs. The other benches were not re-run with the well-tied switch, except `comparator` and `powerup` with `latch_coupling` as listed under the table, where the residual at slow_bcs became -12.4 uV. The case is held at that point by the locked rows `loop_startup`, `loop_phase_margin`, `calibration_time` and `residual_offset` and the own row `residual_settled`, which the crossings configuration includes.

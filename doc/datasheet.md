@@ -47,27 +47,27 @@ OUT has a source resistance of about 269 kOhm, so the ADC's sampler must track l
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/weaktherm.toml` in the run of `.ci/run` on a clean clone of commit c3511b8 on 2026-12-26 (verdict SIGNOFF OPEN). Each is the worst over the corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 105 C; with the passives at their matching corners), the temperatures and the samples that the row names. The source column says what was simulated: the whole circuit or a block with the drawn core extracted, blocks from their schematics with no core in them, or the error model, whose parameters come from block simulations of the extracted core at each corner. Every block other than the core is simulated from its schematic.
+The figures come from `signoff run signoff/weaktherm.toml` in the run of `.ci/run` on a clean clone of commit 3b62f6e on 2026-12-26 (verdict SIGNOFF OPEN). Each is the worst over the corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 105 C; with the passives at their matching corners), the temperatures and the samples that the row names. The source column says what was simulated: the whole circuit or a block with the drawn core extracted, blocks from their schematics with no core in them, or the error model, whose parameters come from block simulations of the extracted core at each corner. Every block other than the core is simulated from its schematic.
 
 | Parameter | Conditions | Figure | Limit | Source |
 |---|---|---|---|---|
-| Output at 27 C | tt | 0.5406 V | 0.51 to 0.57 V | extracted core |
+| Output at 27 C | tt | 0.5419 V | 0.51 to 0.57 V | extracted core |
 | Slope at 27 C | tt, slow, fast (model) | 1.802, 1.787, 1.820 mV/C | | model |
 | Uncorrected reading against 10 (kT/q) ln 8 | every corner | +5.79 C, fast | ±10 C | extracted core |
-| Temperature error after one-point correction | -20 and 105 C, every corner | +0.46 C, fast 105 C | ±1.5 C | extracted core |
-| Temperature error after one-point correction | 85 C, fast | +1.19 C | ±1.5 C | extracted core |
-| Temperature error under mismatch | 200 samples, -20 to 105 C, every corner | -2.13 to +2.47 C | ±3 C | model |
-| Model against transistors | tt, -20 and 105 C | 0.008 C | 0.3 C | model and extracted core |
-| Residual offset after trim | 20 mismatch samples, every corner | -93.5 uV, fast | ±150 uV | extracted core |
+| Temperature error after one-point correction | -20 and 105 C, every corner | -0.55 C, tt 105 C | ±1.5 C | extracted core |
+| Temperature error after one-point correction | 85 C, fast | +0.33 C | ±1.5 C | extracted core |
+| Temperature error under mismatch | 200 samples, -20 to 105 C, every corner | -2.14 to +1.90 C | ±3 C | model |
+| Model against transistors | tt, -20 and 105 C | 0.019 C | 0.3 C | model and extracted core |
+| Residual offset after trim | 20 mismatch samples, every corner, and ff at 1.08 V and 105 C | -136.6 uV, ff, 1.08 V, 105 C (-133.4 uV at fast) | ±150 uV | extracted core |
 | Calibration time, supply and EN valid to DONE | every corner | 32.5 us, slow | 40 us | extracted core |
 | Output shift, 1.08 to 1.32 V | every corner | 0.30 C, fast | 0.5 C | extracted core |
-| Supply rejection at 1 MHz | sampler switch open | 22.2 dB, slow (27.2 dB tt, 30.4 dB fast) | 40 dB | extracted core |
+| Supply rejection at 1 MHz | sampler switch open | 22.2 dB, slow (27.1 dB tt, 30.3 dB fast) | 40 dB | extracted core |
 | Supply current after calibration | tt, 27 C | 21.2 uA | 25 uA | extracted core |
-| Trim step | every corner, -20 and 105 C | 108.3 to 179.5 uV | 105 to 180 uV | schematic |
+| Trim step | every corner, -20 and 105 C | 108.3 to 179.3 uV | 105 to 180 uV | schematic |
 | Trim range on each side of zero | every corner, -20 and 105 C | 3.32 mV, slow -20 C | 3.3 mV | schematic |
 | Reference start-up | 1 us and 100 us supply ramps | 3.98 us, slow | 10 us | extracted core |
 | Loop start-up from zero current | every corner, -20 and 105 C | 15.2 us, slow -20 C | 20 us | extracted core |
-| Loop phase margin | every corner, -20, 27 and 105 C | 80.0 degrees, fast -20 C | 45 degrees | extracted core |
+| Loop phase margin | every corner, -20, 27 and 105 C | 80.1 degrees, fast -20 C | 45 degrees | extracted core |
 | ADC track time to 0.05 C | 2 pF sampler from 0 V or VDD | 9.02 us, slow 105 C | 10 us | schematic (resistors, output leg as a source) |
 | Output noise, estimate | OTA 10 Hz to 1 MHz at the corner's temperature, core loop 10 Hz to 10 MHz at 27 C | 0.88 to 1.17 mV rms (0.48 to 0.65 C) | | model (`.noise`) |
 | Calibration logic | self-checking bench, reset test in Icarus | 0 failures, 0 unknown outputs | 0 | RTL |
@@ -81,26 +81,24 @@ These rows of the specification, and rows that the design added, are not met in 
 
 | Row | Figure | Limit |
 |---|---|---|
-| Supply rejection at 1 MHz | 22.2 dB at slow, 27.2 dB at tt, 30.4 dB at fast, with the sampler switch open (30.0, 34.7 and 37.4 dB closed) | 40 dB |
-| Supply rejection at 10 MHz (stretch) | 26.0 dB at fast, 27.4 dB at tt, 28.4 dB at slow | 30 dB |
-| Temperature error under mismatch (stretch) | -2.13 to +2.47 C | ±1.5 C |
+| Supply rejection at 1 MHz | 22.2 dB at slow, 27.1 dB at tt, 30.3 dB at fast, with the sampler switch open (30.0, 34.6 and 37.4 dB closed) | 40 dB |
+| Supply rejection at 10 MHz (stretch) | 26.0 dB at fast, 27.4 dB at tt, 28.3 dB at slow | 30 dB |
+| Temperature error under mismatch (stretch) | -2.14 to +1.90 C | ±1.5 C |
 | DTMOS pair alone, one-point error (own row) | +0.65 C at fast, 85 C | ±0.3 C |
 | Mirror offset sigma of the extracted core (own row) | 364 uV | 350 uV |
-| Residual with EN tied and a 100 us supply ramp (own row) | 242 uV at fast | ±150 uV |
-| Residual with a planted offset of -2.5 mV and a 100 us ramp (own row) | 410 uV at fast | ±150 uV |
-| Residual after a dip of VDD to 0.8 V during the search (own row) | 242 uV at fast | ±150 uV |
+| Residual after a dip of VDD to 0.8 V during the search (own row) | 224 uV at tt | ±150 uV |
 
-The last three come from a search that runs while the supply is between 0.8 and 0.96 V. The sensor has no supply level detector that would hold or restart the search, so EN should rise only once VDD is within its range. With EN tied to VDD, a supply that ramps in 1 us is met at every corner, and after a slow ramp the sensor should be re-enabled once VDD has settled.
+The last comes from a dip of VDD to 0.8 V during the search, whose last decision falls on the supply's return ramp. The sensor has no supply level detector that would hold or restart the search, so EN should rise only once VDD is within its range. With EN tied to VDD, supply ramps of 1 us and of 100 us are met at the three corners.
 
-Outside the locked corners, at the crossings of the ranges, the OTA's input pair has 0.140 V of headroom and the trim step reaches 183.6 uV at ff, 1.32 V, 105 C with high-sheet passives.
+Outside the locked corners, at the crossings of the ranges, the OTA's input pair has 0.140 V of headroom and the trim step reaches 183.6 uV at ff, 1.32 V, 105 C with high-sheet passives, and the comparator's overdrive is not measured at ss, 1.08 V, -20 C with low-sheet passives, where its bench finds no operating point.
 
 ## Trim held while the die heats
 
-The trim code is searched at the temperature of each power-up and then kept. In the accelerator the die usually powers up cool and then heats, and the DAC step follows kT/q while the input pair's threshold mismatch does not, so a code far from mid-scale moves the residual offset as the die heats. The error model prints this case over its 200 samples. With the code found at a 27 C power-up kept at 105 C, the error after one-point correction spans -3.33 to +2.49 C at tt (-2.82 to +2.91 C at slow, -3.14 to +2.98 C at fast), and it lies up to 2.7 C (tt and slow) and 3.7 C (fast) away from the error after a fresh power-up at 105 C. The firmware can avoid it by pulsing EN low once the die is at its working temperature, which repeats the search, and reading OUT again once DONE is high.
+The trim code is searched at the temperature of each power-up and then kept. In the accelerator the die usually powers up cool and then heats, and the DAC step follows kT/q while the input pair's threshold mismatch does not, so a code far from mid-scale moves the residual offset as the die heats. The error model prints this case over its 200 samples. With the code found at a 27 C power-up kept at 105 C, the error after one-point correction spans -3.33 to +2.49 C at tt (-2.82 to +2.91 C at slow, -3.14 to +3.03 C at fast), and it lies up to 2.7 C (tt and slow) and 2.8 C (fast) away from the error after a fresh power-up at 105 C. The firmware can avoid it by pulsing EN low once the die is at its working temperature, which repeats the search, and reading OUT again once DONE is high.
 
 ## Plots
 
-The plots are made by `model/plots.py` (`make plots`) from the run folders of the same clean-clone run of c3511b8, whose name is printed in each plot's corner. The model curves are nominal, from the model's block simulations at each corner; the points are the whole circuit on transistors. Supply rejection is shown at the three corners, with the sampler switch open and closed.
+The plots are made by `model/plots.py` (`make plots`) from the run folders of the same clean-clone run of 3b62f6e, whose name is printed in each plot's corner. The model curves are nominal, from the model's block simulations at each corner; the points are the whole circuit on transistors. At fast, 85 and 105 C the transistors end about one trim code above the model's nominal search, whose decision there lies within 3 uV of the comparator's threshold, so the two differ by about 1 C. Supply rejection is shown at the three corners, with the sampler switch open and closed.
 
 ![Output against temperature](plot_output.png)
 

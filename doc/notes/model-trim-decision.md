@@ -38,4 +38,6 @@ The model bench runs the comparator deck at each of the DAC bench's three temper
 
 ## Limits
 
-The threshold is measured at three temperatures and interpolated between them. Several nominal decisions lie within a few microvolts of it (4.7 to 6.6 uV at tt), so one code of the nominal curve at those points is not settled by the model, and the bench prints the margin and the error with either neighbouring code.
+The threshold is measured at three temperatures and interpolated between them. Several nominal decisions lie within a few microvolts of it (4.7 to 6.6 uV at tt, 6.6 to 6.7 uV at slow, 2.9 to 4.7 uV at fast in the clean-clone CI run of 3b62f6e), so one code of the nominal curve at those points is not settled by the model, and the bench prints the margin and the error with either neighbouring code.
+
+In that run the fast corner shows it: the model keeps code 31 at 105 C with a margin of 2.9 uV and reads +1.30 and +0.78 C at 85 and 105 C, while the transistors read +0.33 and -0.46 C, about one code higher. The thresholds there are -14.5, -10.2 and +30.9 uV at -20, 27 and 105 C. `model_agreement` holds the model at tt only, where it is 0.019 C.
