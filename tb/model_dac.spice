@@ -64,8 +64,8 @@ bmid MID 0 v={vdd}/2
 
 * OPERATING POINT
 * Starting levels for the OTA's inner nodes. Without them the first point at slow and 27 C did not converge.
-* In run SG and AZ sit at VSS, NZ and NC at N1 and NS near 0.15 V. With xn2s 1 um wide, gmin stepping without
-* these levels ended in NaN at code 7 at tt and -20 C, and with only SG and AZ at code 32 of a slow mismatch draw.
+* In run SG and AZ sit at VSS, NZ and NC at N1 and NS near 0.15 V. The DAC bench needs these levels since xn2s is
+* 1 um wide, and this deck, which solves the same run state, takes the same levels.
 .nodeset v(xota.N1)={vdd-0.45} v(xota.ND)={vdd-0.45} v(xota.G2)={vdd-0.45} v(xota.TAIL)=0.6 v(TP)=0.12 v(TN)=0.12
 .nodeset v(xota.VCASN)=0.35 v(xota.VX)=0.12 v(xota.VBO)=0.33 v(xota.VBF)=0.33 v(xota.VCO)=0.65 v(VOUT)={vdd/2} v(xota.VO2)={vdd/2}
 .nodeset v(xota.SG)=0 v(xota.AZ)=0 v(xota.NZ)={vdd-0.45} v(xota.NC)={vdd-0.45} v(xota.NS)=0.15
