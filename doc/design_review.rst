@@ -443,7 +443,7 @@ faults (DR14 to DR18), all taken in. Rows marked not built yet are open, and the
        because the search runs while VDD is 0.8 to 0.96 V.
      - Not built yet. The failing supply is to be measured first, then either a reset path that works to about
        0.85 V or a temperature-compensated supply condition in ``ready`` (DR16). Since RV14 the first two rows
-       are met, and ``search_dip_residual`` misses at tt only (224 uV).
+       are met, also at fast_low outside CI, and ``search_dip_residual`` misses at tt only (224 uV).
      - The three ``powerup_cases`` rows, in ``signoff/pending``.
    * - RV12
      - high

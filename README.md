@@ -90,13 +90,13 @@ The figures below come from `signoff run signoff/weaktherm.toml` as `.ci/run` ra
 |---|---|---|---|---|
 | Residual offset, 20 samples a corner (`residual_offset`) | ±150 uV | -133.4 uV, fast, sample 16 | met | extracted core |
 | Calibration time (`calibration_time`) | ≤ 40 us | 32.51 us, slow | met | extracted core |
-| Temperature error, one-point corrected, -20 and 105 C (`temperature_error`) | ±1.5 C | -0.5539 C, tt 105 C | met | extracted core |
-| Temperature error at 85 C, fast (own row) (`temperature_error_hot_middle`) | ±1.5 C | 0.3263 C, fast 85 C | met | extracted core |
-| Supply shift, 1.08 to 1.32 V (`supply_shift`) | ≤ 0.5 C | 0.3025 C, fast | met | extracted core |
+| Temperature error, one-point corrected, -20 and 105 C, trim searched at each temperature (`temperature_error`) | ±1.5 C | -0.5539 C, tt 105 C | met | extracted core |
+| Temperature error at 85 C, fast, trim searched at each temperature (own row) (`temperature_error_hot_middle`) | ±1.5 C | 0.3263 C, fast 85 C | met | extracted core |
+| Supply shift, code of one power-up kept, OUT read at 1.08 and 1.32 V only (`supply_shift`) | ≤ 0.5 C | 0.3025 C, fast | met | extracted core |
 | Supply rejection at 1 MHz (`psrr_1mhz`) | ≥ 40 dB | 22.18 dB, slow (tt 27.12 dB, fast 30.33 dB) | missed | extracted core |
 | Supply current, typical (`supply_current`) | ≤ 25 uA | 21.22 uA, tt | met | extracted core |
 | Output at typical, 27 C (`output_typical`) | 0.51 to 0.57 V | 0.5419 V, tt | met | extracted core |
-| Temperature error under mismatch, 200 samples (`temperature_error_mismatch`) | ±3 C | -2.143 C, tt | met | model |
+| Temperature error under mismatch, 200 samples, trim searched at each temperature (`temperature_error_mismatch`) | ±3 C | -2.143 C, tt | met | model |
 | Same, stretch (`temperature_error_mismatch_stretch`) | ±1.5 C | -2.143 C, tt | missed (stretch) | model |
 | Model against transistors at tt (`model_agreement`) | ≤ 0.3 C | 0.0186 C | met | model and extracted core |
 | Logic bench failures (`logic_bench`) | 0 | 0 | met | RTL |
@@ -172,7 +172,7 @@ CI runs `.ci/run` (also `make check`). It runs `make deps`, `make test` and `mak
 - The stability and supply rejection benches take the loop's run-state point from a power-up and refuse it unless the loop has settled in regulation (design note on the run-state operating point), so the phase margin is measured at all nine points (80.0 to 89.7 degrees) and the rejection at all three corners.
 - The DTMOS pair alone misses its one-point row at the fast corner between 60 and 100 C (+0.65 C at 85 C), while the whole sensor's error at 85 C is within its limit (row `temperature_error_hot_middle`).
 - The mirror offset sigma of the extracted core is 364 uV against 350 uV.
-- A dip of VDD to 0.8 V during the search ends one code off at tt (`search_dip_residual`, 224.4 uV): the last decision falls on the supply's return ramp, and ready has no supply level detector that would restart the search. The slow-ramp and planted-offset cases, whose searches run at 0.8 to 0.96 V, are met at every corner.
+- A dip of VDD to 0.8 V during the search ends one code off at tt (`search_dip_residual`, 224.4 uV): the last decision falls on the supply's return ramp, and ready has no supply level detector that would restart the search. The slow-ramp and planted-offset cases, whose searches run at 0.8 to 0.96 V, are met at the three corners and, in a run outside CI recorded in the crossings document, with fast transistors at 1.08 V and 105 C.
 - Two rows are missed and the comparator's row is not measured, each at one crossing of the ranges (`doc/crossings.md`); at ss, 1.08 V, -20 C with low-sheet passives the comparator bench finds no operating point. The loop used to oscillate near 3.4 MHz at slow with low-sheet passives (ss, 1.08 V, -20 C, bcs), because the Miller capacitor's PMOS run switch had no overdrive there. The switch's n-well is now tied to its source side, and the loop settles there with 78.1 degrees of margin (design note on the loop oscillating at slow with low-sheet passives).
 - The calibration state's decision threshold sits within 10 uV of its DC balance from either side at the five points measured (tt, slow, fast, and ss and ff at 1.08 V and 105 C), since `latch_coupling` refers the OTA output to VMID at each reset (design note on the comparator threshold with fast transistors at 1.08 V and 105 C). What is left is the run state's N1 - ND term: N1 sits 11 to 12 mV above ND at 105 C with fast transistors and 23 to 36 mV below it at tt and slow, which puts the search's window about 20 uV off centre. With fast transistors at 1.08 V and 105 C the window is -102 to +65 uV (rows `residual_window_high` and `residual_window_low`). Because that term changes with temperature, the error model finds the threshold at -20, 27 and 105 C (design note on the trim decision in the error model).
 - The `.noise` estimate of the OTA is about 88 uV rms at its input from 10 Hz to 1 MHz against a budget of 20 uV, and white across the band. It is taken in the run state, so comparator decisions near a code boundary are likely to be random in silicon, though the calibration state was not analysed (design note on the noise estimate). No row holds noise, and the noiseless transient benches cannot show it.

@@ -27,7 +27,7 @@ The sensor calibrates by itself after every power-up, and after every fall of EN
 | Hand-over | 0.5 | the OTA takes over the mirror gates, the divider and the latch clock stop |
 | Settle | 8 | DONE rises |
 
-DONE rises 32.5 us after the supply and EN are valid at the slow corner (29.5 us at typical, 28.5 us at fast). The ADC should not sample OUT before DONE is high. If EN or RDY falls during the sequence, it restarts from reset.
+DONE rises 32.5 us after the supply and EN are valid at the slow corner (29.5 us at typical, 28.5 us at fast). The ADC should not sample OUT before DONE is high. If EN or RDY falls during the sequence, it restarts from reset. With EN tied to VDD on a slow supply ramp, DONE can rise before VDD reaches 1.08 V, and OUT then still moves with VDD: on a 100 us ramp with fast transistors at 1.08 V and 105 C, DONE rises at 91.5 us with OUT 1.09 mV (0.6 C) from its final level, so the ADC should also wait until VDD is within its range.
 
 ## Reading the temperature
 
@@ -36,6 +36,8 @@ The firmware stores V(27 C), one ADC reading of OUT taken at a known 27 C (300.1
 T = 300.15 K · V / V(27 C)
 
 The same ADC and reference are used for both readings, so the ADC's gain error cancels as well.
+
+Each power-up searches the trim code again, so a power-up at another supply or temperature, or on another supply ramp, can end on the neighbouring code, which moves the reading by one trim step: ten times the step of 108 to 179 uV at the OTA's input, about 0.6 to 1.0 C. With fast transistors at 1.08 V and 105 C, a power-up on a 1 us supply ramp ends on code 31 and one on a 100 us ramp on code 32, and the two outputs are 0.95 C apart (Crossings of the ranges, section The power-up cases at fast_low).
 
 For example, with V(27 C) = 0.5406 V stored at test and a later reading of 0.6790 V, T = 300.15 K × 0.6790 / 0.5406 = 376.99 K, that is 103.84 C.
 
@@ -54,13 +56,13 @@ The figures come from `signoff run signoff/weaktherm.toml` in the run of `.ci/ru
 | Output at 27 C | tt | 0.5419 V | 0.51 to 0.57 V | extracted core |
 | Slope at 27 C | tt, slow, fast (model) | 1.802, 1.787, 1.820 mV/C | | model |
 | Uncorrected reading against 10 (kT/q) ln 8 | every corner | +5.79 C, fast | ±10 C | extracted core |
-| Temperature error after one-point correction | -20 and 105 C, every corner | -0.55 C, tt 105 C | ±1.5 C | extracted core |
-| Temperature error after one-point correction | 85 C, fast | +0.33 C | ±1.5 C | extracted core |
-| Temperature error under mismatch | 200 samples, -20 to 105 C, every corner | -2.14 to +1.90 C | ±3 C | model |
+| Temperature error after one-point correction | -20 and 105 C, every corner, trim searched at a power-up at each temperature | -0.55 C, tt 105 C | ±1.5 C | extracted core |
+| Temperature error after one-point correction | 85 C, fast, trim searched at a power-up at each temperature | +0.33 C | ±1.5 C | extracted core |
+| Temperature error under mismatch | 200 samples, -20 to 105 C, every corner, trim searched at a power-up at each temperature | -2.14 to +1.90 C | ±3 C | model |
 | Model against transistors | tt, -20 and 105 C | 0.019 C | 0.3 C | model and extracted core |
 | Residual offset after trim | 20 mismatch samples, every corner, and ff at 1.08 V and 105 C | -136.6 uV, ff, 1.08 V, 105 C (-133.4 uV at fast) | ±150 uV | extracted core |
 | Calibration time, supply and EN valid to DONE | every corner | 32.5 us, slow | 40 us | extracted core |
-| Output shift, 1.08 to 1.32 V | every corner | 0.30 C, fast | 0.5 C | extracted core |
+| Output shift, 1.08 to 1.32 V | every corner, code of one power-up kept, OUT read at 1.08 and 1.32 V only | 0.30 C, fast | 0.5 C | extracted core |
 | Supply rejection at 1 MHz | sampler switch open | 22.2 dB, slow (27.1 dB tt, 30.3 dB fast) | 40 dB | extracted core |
 | Supply current after calibration | tt, 27 C | 21.2 uA | 25 uA | extracted core |
 | Trim step | every corner, -20 and 105 C | 108.3 to 179.3 uV | 105 to 180 uV | schematic |
@@ -88,7 +90,7 @@ These rows of the specification, and rows that the design added, are not met in 
 | Mirror offset sigma of the extracted core (own row) | 364 uV | 350 uV |
 | Residual after a dip of VDD to 0.8 V during the search (own row) | 224 uV at tt | ±150 uV |
 
-The last comes from a dip of VDD to 0.8 V during the search, whose last decision falls on the supply's return ramp. The sensor has no supply level detector that would hold or restart the search, so EN should rise only once VDD is within its range. With EN tied to VDD, supply ramps of 1 us and of 100 us are met at the three corners.
+The last comes from a dip of VDD to 0.8 V during the search, whose last decision falls on the supply's return ramp. The sensor has no supply level detector that would hold or restart the search, so EN should rise only once VDD is within its range. With EN tied to VDD, supply ramps of 1 us and of 100 us are met at the three corners and with fast transistors at 1.08 V and 105 C.
 
 Outside the locked corners, at the crossings of the ranges, the OTA's input pair has 0.140 V of headroom and the trim step reaches 183.6 uV at ff, 1.32 V, 105 C with high-sheet passives, and the comparator's overdrive is not measured at ss, 1.08 V, -20 C with low-sheet passives, where its bench finds no operating point.
 
