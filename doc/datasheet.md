@@ -27,7 +27,7 @@ The sensor calibrates by itself after every power-up, and after every fall of EN
 | Hand-over | 0.5 | the OTA takes over the mirror gates, the divider and the latch clock stop |
 | Settle | 8 | DONE rises |
 
-DONE rises 32.5 us after the supply and EN are valid at the slow corner (29.5 us at typical, 28.5 us at fast). The ADC should not sample OUT before DONE is high. If EN or RDY falls during the sequence, it restarts from reset. With EN tied to VDD on a slow supply ramp, DONE can rise before VDD reaches 1.08 V, and OUT then still moves with VDD: on a 100 us ramp with fast transistors at 1.08 V and 105 C, DONE rises at 91.5 us with OUT 1.09 mV (0.6 C) from its final level, so the ADC should also wait until VDD is within its range.
+DONE rises 32.5 us after the supply and EN are valid at the slow corner (29.5 us at typical, 28.5 us at fast). The ADC should not sample OUT before DONE is high. If EN or RDY falls during the sequence, it restarts from reset. With EN tied to VDD on a slow supply ramp, DONE can rise before VDD reaches 1.08 V, and OUT then still moves with VDD: on a 100 us ramp with fast transistors at 1.08 V and 105 C, DONE rises at 91.5 us with OUT 1.09 mV (0.6 C) from its final level (Crossings of the ranges, section The power-up cases at fast_low), so the ADC should also wait until VDD is within its range.
 
 ## Reading the temperature
 
@@ -90,7 +90,7 @@ These rows of the specification, and rows that the design added, are not met in 
 | Mirror offset sigma of the extracted core (own row) | 364 uV | 350 uV |
 | Residual after a dip of VDD to 0.8 V during the search (own row) | 224 uV at tt | ±150 uV |
 
-The last comes from a dip of VDD to 0.8 V during the search, whose last decision falls on the supply's return ramp. The sensor has no supply level detector that would hold or restart the search, so EN should rise only once VDD is within its range. With EN tied to VDD, supply ramps of 1 us and of 100 us are met at the three corners and with fast transistors at 1.08 V and 105 C.
+The last comes from a dip of VDD to 0.8 V during the search, whose last decision falls on the supply's return ramp. The sensor has no supply level detector that would hold or restart the search, so EN should rise only once VDD is within its range. With EN tied to VDD, supply ramps of 1 us and of 100 us are met at the three corners and, in the run recorded in Crossings of the ranges, section The power-up cases at fast_low, with fast transistors at 1.08 V and 105 C.
 
 Outside the locked corners, at the crossings of the ranges, the OTA's input pair has 0.140 V of headroom and the trim step reaches 183.6 uV at ff, 1.32 V, 105 C with high-sheet passives, and the comparator's overdrive is not measured at ss, 1.08 V, -20 C with low-sheet passives, where its bench finds no operating point.
 
