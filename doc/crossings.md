@@ -56,7 +56,7 @@ In the run of 2026-12-25 the loop oscillated at slow_bcs (ss, 1.08 V, -20 C, bcs
 
 ## The power-up cases at fast_low
 
-`signoff sim tb/crossings.toml powerup_cases --corner fast_low --samples 0 -j 8` on the tree of commit 4c37988 on 2026-12-27, with the core extracted by Magic, ran every case of `powerup_cases` at fast_low (ff, 1.08 V, 105 C, bcs passives). The figures are copied from its log.
+`signoff sim tb/crossings.toml powerup_cases --corner fast_low --samples 0 -j 8` on the tree of commit 4c37988 on 2026-12-27, with the core extracted by Magic, ran every case of `powerup_cases` at fast_low (ff, 1.08 V, 105 C, bcs passives). `make crossings` does not run this bench, so this run is the only source of the section. The figures are copied from its log.
 
 | Row | Case | Code | Figure |
 |---|---|---|---|
